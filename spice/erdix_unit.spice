@@ -22,10 +22,12 @@ XMcs x g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.
 * 0.2 V (headroom at 1.62 V) and its gm takes most of the CS current against the CS's own
 * output conductance (current transfer a); drains inside, so rfout sees two strips a unit.
 XMcas rfout vcas x vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* Select switch: a minimum transmission gate. It carries no DC, only passes vbias, so it may
-* be weak; both halves so that vbias (0.9-1.2 V over corners) passes at 1.62 V.
+* Select switch: a small transmission gate. It carries no DC, only passes vbias (about 0.9 V),
+* so it may be weak, but it must stay on: at ss_cold (1.62 V, -40 C) both halves of a regular
+* gate sit below threshold and the unit gates settled with a 250 ns time constant. The PMOS
+* half is LVT (0.42/0.35, its shortest L), which keeps the switch on at every corner.
 XMsn s en vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsp s en_b vbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsp s en_b vbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Riso: res_high_po, w = 0.35 um, l = 19 um, about 20 kohm: isolates the gate from the switch
 * and vbias at RF (20 kohm against the gate node's 0.5 kohm), 3 ns with Cc (settles well
 * inside the 60 ns of the compression bench).
