@@ -96,18 +96,18 @@ if not (abs(vsinamp - vamp) < 1e-4*vamp)
   quit 1
 end
 * 3. transient: save only the nodes that the figures need
-save v(out) v(xfix.rfo) v(xfix.xdut.vcas) v(xfix.xdut.xarr.xu0.x)
+save v(out) v(xfix.rfp) v(xfix.xdut.vcas) v(xfix.xdut.xarr.xu0.x)
 tran $&dt $&tw1 $&tw0 $&dt
 set tplot = $curplot
 let const.tend = time[length(time)-1]
-let const.vdsraw = vecmax(v(xfix.rfo) - v(xfix.xdut.xarr.xu0.x))
+let const.vdsraw = vecmax(v(xfix.rfp) - v(xfix.xdut.xarr.xu0.x))
 setplot const
 if not (tend ge tw1*0.9999)
   echo "compression: transient stopped at $&tend s, before the window's end"
   quit 1
 end
 setplot $tplot
-linearize v(out) v(xfix.rfo) v(xfix.xdut.vcas) v(xfix.xdut.xarr.xu0.x)
+linearize v(out) v(xfix.rfp) v(xfix.xdut.vcas) v(xfix.xdut.xarr.xu0.x)
 set lplot = $curplot
 let nl = length(time)
 let const.nl = nl
@@ -121,7 +121,7 @@ setplot $lplot
 let tw = time[0,npts-1]
 let ph = 2*pi*f0*(tw - tw[0])
 let vo = v(out)[0,npts-1]
-let vr = v(xfix.rfo)[0,npts-1]
+let vr = v(xfix.rfp)[0,npts-1]
 let vc = v(xfix.xdut.vcas)[0,npts-1]
 let vx = v(xfix.xdut.xarr.xu0.x)[0,npts-1]
 let aoc = 2*mean(vo*cos(ph))

@@ -25,7 +25,8 @@ XMcas rfout vcas x vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 
 * Select switch: a small transmission gate. It carries no DC, only passes vbias (about 0.9 V),
 * so it may be weak, but it must stay on: at ss_cold (1.62 V, -40 C) both halves of a regular
 * gate sit below threshold and the unit gates settled with a 250 ns time constant. The PMOS
-* half is LVT (0.42/0.35, its shortest L), which keeps the switch on at every corner.
+* half is LVT (0.42/0.35, its shortest L): the idle bench's kick then settles in 105-144 ns
+* at every corner (409 ns at ss_cold before).
 XMsn s en vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsp s en_b vbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Riso: res_high_po, w = 0.35 um, l = 19 um, about 20 kohm: isolates the gate from the switch
