@@ -1,59 +1,49 @@
-* compression: Erdix output power at 1.9 GHz, code 16, at the specification's compression drive.
-* 1. op, no drive: icore_ma (DC current into rfout, design review R4) and xk_v (DC of unit 0's
-*    x node, the CS drain under the cascode; design review R2 asks for it at ss_cold).
-* 2. .ac at 1.9 GHz: small-signal gain G = 20log10(2|v(out)|/|Vs|) between the 50 ohm source
-*    resistor and the 50 ohm load, as in the steps bench. G outside 5-25 dB voids the run
-*    (design review R5: a failed G would set the drive near +4 dBm and pass the row).
-* 3. tran: a 1.9 GHz sine from the 50 ohm source at available power Pin = 4 - G dBm
-*    (available power = Vs_amp^2 / (8 * 50), Vs_amp the open-circuit amplitude). It settles
-*    for 120 periods (63 ns: bias and Cc time constants), then the fundamental is taken over the
-*    next 24 whole periods (12.6 ns) on a uniform grid of T/64, by a DFT at 1.9 GHz by hand.
-* Figures: pout_dbm (fundamental power into the 50 ohm load), vdg_rms_v (cascode drain-gate
-* stress: the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2), v the fundamental of
-* rfout at the IP's pin and Vcas the DC of vcas over the window, and the waveform RMS of
-* v(rfout) - v(vcas) over the window; design review m1), vds_peak_v (largest drain-source
-* voltage of unit 0's cascode over the window), gain_used_db (G), drive_dbm (Pin), icore_ma,
-* xk_v. No meas is used: every figure is computed from vectors, and a failed analysis leaves a
-* vector missing, which is an error that voids the run, or fails an explicit check below.
-.include spice/erdix.spice
+* ------------------------------------------------------------------------------------------
+* compression.sp  Erdix output power at the compression drive
+* ------------------------------------------------------------------------------------------
 .include benches/fixture/pa_load.spice
-* Source: 50 ohm, open-circuit amplitude set in .control from G (1 V here is a placeholder).
-Vs src 0 dc 0 ac 1 sin(0 1 1.9e9 0 0 0)
-Rs src rfin 50
-Rl out 0 50
-Vsup vsup 0 {vdd}
+.include benches/fixture/enables.spice
+
+* ------------------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------------------
+* The source amplitude is set in .control from the small-signal gain.
+Vs      src   0     dc 0 ac 1 sin(0 1 1.9e9 0 0 0)
+Rs      src   rfin  50
+Rl      out   0     50
+Vsup    vsup  0     {vdd}
+Vens    ensrc vsup  0
 .csparam vsupc = {vdd}
-Xfix rfin out vsup en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ erdix_fix
-* Code 16: all enables at the supply.
-Ven0 en0 0 {vdd}
-Ven1 en1 0 {vdd}
-Ven2 en2 0 {vdd}
-Ven3 en3 0 {vdd}
-Ven4 en4 0 {vdd}
-Ven5 en5 0 {vdd}
-Ven6 en6 0 {vdd}
-Ven7 en7 0 {vdd}
-Ven8 en8 0 {vdd}
-Ven9 en9 0 {vdd}
-Ven10 en10 0 {vdd}
-Ven11 en11 0 {vdd}
-Ven12 en12 0 {vdd}
-Ven13 en13 0 {vdd}
-Ven14 en14 0 {vdd}
-Ven15 en15 0 {vdd}
+
+* IP blocks
+* Written out at the top level, as in spice/erdix.spice, so that probes inside the drawn array
+* reach its extracted nets.
+Xterm   rfin  0     erdix_term
+Xarr    rfin  rfp   vbias vcas  en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
++ en14 en15 vdd 0 erdix_array
+Xcgm    vbias icas  vdd   0     erdix_cgm
+Xcas    icas  vcas  vdd   0     erdix_casbias
+
+Xfix    vsup  vdd   rfp   out   erdix_board
+
+* ------------------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 setplot const
-* period, grid and window: settle 120 periods, then 24 periods at T/64
+
+* period, grid and window
+* 120 periods settle the bias and Cc time constants; the fundamental is taken over 24 more.
 let f0 = 1.9e9
 let tp = 1/f0
 let dt = tp/64
 let tw0 = 120*tp
 let tw1 = 144*tp
 let npts = 24*64
-* results, created here in const with values that fail the checks below: an analysis that
-* fails leaves them so (a vector first made inside an analysis plot is lost at the next one)
+
+* results
+* Made here in const with values that fail the checks below, so a failed analysis leaves them so.
 let icore = -1
 let xk = -1
 let gss = -1000
@@ -67,16 +57,18 @@ let vcasdc = -1
 let vdgwave = -1
 let vdslin = -1
 let dtgrid = 0
-* 1. operating point without drive
+
+* operating point, no drive
 op
 let const.icore = 1000*i(v.xfix.vsrf)
-let const.xk = v(xfix.xdut.xarr.xu0.x)
+let const.xk = v(xarr.xu0.xa.x)
 setplot const
 if not (icore > 0.1)
   echo "compression: core current $&icore mA at no drive: the bias is dead"
   quit 1
 end
-* 2. small-signal gain at 1.9 GHz
+
+* small-signal gain and drive
 ac lin 1 1.9e9 1.9e9
 let const.gss = db(2*mag(v(out)))
 setplot const
@@ -88,26 +80,26 @@ let pin = 4 - gss
 let vamp = sqrt(8*50*1e-3*10^(pin/10))
 echo "compression: G = $&gss dB, drive Pin = $&pin dBm, source amplitude $&vamp V"
 alter @vs[sin] = [ 0 $&vamp 1.9e9 0 0 0 ]
-* the echo that carries vamp into alter keeps 6 digits: check the amplitude that was set, and
-* report the drive from it
+* alter takes vamp through a 6-digit echo: read the amplitude back and report the drive from it.
 let vsinamp = @vs[sin][1]
 if not (abs(vsinamp - vamp) < 1e-4*vamp)
   echo "compression: the source amplitude reads $&vsinamp V, not $&vamp V"
   quit 1
 end
-* 3. transient: save only the nodes that the figures need
-save v(out) v(xfix.rfp) v(xfix.xdut.vcas) v(xfix.xdut.xarr.xu0.x)
+
+* transient
+save v(out) v(rfp) v(vcas) v(xarr.xu0.xa.x)
 tran $&dt $&tw1 $&tw0 $&dt
 set tplot = $curplot
 let const.tend = time[length(time)-1]
-let const.vdsraw = vecmax(v(xfix.rfp) - v(xfix.xdut.xarr.xu0.x))
+let const.vdsraw = vecmax(v(rfp) - v(xarr.xu0.xa.x))
 setplot const
 if not (tend ge tw1*0.9999)
   echo "compression: transient stopped at $&tend s, before the window's end"
   quit 1
 end
 setplot $tplot
-linearize v(out) v(xfix.rfp) v(xfix.xdut.vcas) v(xfix.xdut.xarr.xu0.x)
+linearize v(out) v(rfp) v(vcas) v(xarr.xu0.xa.x)
 set lplot = $curplot
 let nl = length(time)
 let const.nl = nl
@@ -117,13 +109,14 @@ if not (nl ge npts)
   quit 1
 end
 setplot $lplot
-* DFT at f0 over exactly 24 periods (points 0 .. npts-1 of the grid)
+
+* fundamental by DFT over 24 periods
 let tw = time[0,npts-1]
 let ph = 2*pi*f0*(tw - tw[0])
 let vo = v(out)[0,npts-1]
-let vr = v(xfix.rfp)[0,npts-1]
-let vc = v(xfix.xdut.vcas)[0,npts-1]
-let vx = v(xfix.xdut.xarr.xu0.x)[0,npts-1]
+let vr = v(rfp)[0,npts-1]
+let vc = v(vcas)[0,npts-1]
+let vx = v(xarr.xu0.xa.x)[0,npts-1]
 let aoc = 2*mean(vo*cos(ph))
 let aos = 2*mean(vo*sin(ph))
 let arc = 2*mean(vr*cos(ph))
@@ -139,6 +132,9 @@ if not (abs(dtgrid - dt) < 1e-3*dt)
   echo "compression: grid step $&dtgrid s differs from T/64"
   quit 1
 end
+
+* figures
+* Stress is the larger of the formula with VDD and the waveform RMS of v(rfout) - v(vcas).
 let pout = 10*log10(vout1^2/(2*50)/1e-3)
 let pin = 10*log10(vsinamp^2/(8*50)/1e-3)
 let vdgform = sqrt(vrf1^2/2 + (vsupc - vcasdc)^2)
@@ -150,6 +146,8 @@ let vdsp = vdsraw
 if vdslin > vdsraw
   let vdsp = vdslin
 end
+
+* report
 echo "compression: rfout fundamental $&vrf1 V, vcas DC $&vcasdc V"
 echo "compression: stress by formula $&vdgform V, by waveform RMS $&vdgwave V"
 echo "pout_dbm = $&pout"

@@ -1,0 +1,166 @@
+Erdix design review
+===================
+
+The plan of Erdix was reviewed before any circuit existed, a second time for headroom and
+start-up, and a third time before the drawn core and the model were begun. Every fault shown
+there with a concrete case is kept below with its fix and the run that covers it.
+
+Results marked S1 come from ``signoff run signoff/erdix.toml`` of 2026-12-20 on the schematic
+with estimated wire loads. The table lists each case in the order of the reviews, followed by
+two rows for the drawn core and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 33 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. Gain at code 16. The plan's own floors (Rd 100-125 ohm, k 0.8, a 0.9, eta 0.87,
+       N gm 75 mS) gave 11.0-12.0 dB at tt, and 8.5-9.5 dB at ss_hot extracted after 1.5 dB
+       for Rb's spread and 1 dB for extraction (limit 10 dB).
+     - Serious
+     - Rd = 100 ohm, k >= 0.9, a >= 0.95, N gm >= 85 mS and the rfin loss counted, for
+       13.4 dB at tt. CS 24/0.15 at 1 mA (7.4 mS), cascode 32/0.15, Cc 206 fF.
+     - Steps bench, row gain at every corner (S1): 14.51 dB at tt, 14.99 dB at ss_hot,
+       12.97 dB at ff_hot (worst). The extraction's share is shown by
+       ``signoff run signoff/erdix.toml`` on the extracted array.
+   * - R2. Headroom at ss_cold, +4 dBm out. At Rd = 125 ohm the 0.85 V swing and the stack
+       need more than 1.62 V, and a two-diode vcas puts x_k one Vgs up, about 0.1 V higher at
+       ss_cold.
+     - Serious
+     - Rd = 100 ohm (0.75 V swing). erdix_casbias makes vcas = Vgs(cascode replica) +
+       Vds(triode CS replica), so x_k follows the CS overdrive. x_k is 0.33 V at ss_cold,
+       below the planned 0.40-0.45 V, because raising it lifts the hot corners past 0.5 V.
+     - Compression bench at ss_cold, row compression and figure xk_v (S1): +3.59 dBm at
+       ss_cold and +3.82 dBm at tt (budgets +3.3 dBm and +3.7 dBm).
+   * - R3. Constant-gm current at ss_cold. I ~ 1/(mu Rb^2) falls to 0.6-0.7 of tt, so the
+       planned 10-14 mA became 6-8.5 mA, below the 7.5 mA peak RF current.
+     - Serious
+     - Core current >= 9.5 mA at ss_cold and 15-17 mA at tt. The beta multiplier's M1 runs
+       in weak to moderate inversion, so the current moves less with mobility.
+     - Rows ``core_current_*`` of the steps, sparam, compression and idle benches at every
+       corner (S1): 16.3 mA at tt, 11.7 mA at ss_cold, 24.4 mA at ff_hot (window 9.5-28 mA).
+   * - R4. Bias start-up and stability unproven. A dead beta multiplier passes the supply
+       power row, a zero-current operating point passes K, delta and S11, and ``.sp`` gives
+       finite S-parameters for an unstable bias loop.
+     - Serious
+     - DC start-up in erdix_cgm. The idle bench ramps VDD in 10 ns and 10 us, kicks the loop
+       with 20 uA and releases a forced zero-current state at constant VDD. A log with
+       "Transient op finished" fails its bench.
+     - Rows core_current_idle, idle_restart, idle_ramps_agree, idle_flatness,
+       idle_kick_settling and idle_kick_moves at every corner, and fault no_startup in the
+       faults check (S1): every row met (restart 11.7-24.3 mA, kick settling 105-144 ns,
+       flatness <= 0.08 %), fault caught.
+   * - R5. Stale measures. A failed code keeps the previous code's figure, so a step reads
+       0 dB, K repeats, or a failed G sets the drive to +4 dBm and the row passes.
+     - Serious
+     - Steps and sparam stop when a code repeats the previous code's figures. Compression
+       stops when G lies outside 5-25 dB and prints the G and drive it used.
+     - Fault unit_open (unit 7 disconnected), row step_error (S1): 1.16 dB at tt with the
+       fault, 0.057 dB without, caught.
+   * - R6. Supply power after the VDD ramp. The fixture's DC block charges through the choke
+       and the 50 ohm load, so about 30 mA still flows and pdc reads about 80 mW.
+     - Serious
+     - 0 V sense sources at the IP's vdd and rfout pins, pdc = VDD x (I(vdd) + I(rfout))
+       from the transient.
+     - Idle bench at tt, row supply_power (S1): 29.9 mW after the 10 ns ramp, 29.95 mW after
+       the 10 us ramp (limit 42 mW).
+   * - R7. CI time. 320 core-minutes against a 2-core machine's 120 min, and up to 62 min a
+       corner for the model's transients.
+     - Serious
+     - At most 150 core-minutes in all and one ngspice thread a run (steps about 2 s a run,
+       sparam 3 s, compression 11 s, idle 10 s). The model runs one ngspice process a code
+       with a staircase drive.
+     - S1 timed, wall and CPU: 1 min 40 s wall, 10.8 CPU-minutes (budget 150
+       core-minutes).
+   * - m1. Stress figure. The waveform RMS of v(rfout) - v(vcas) reads about 50 mV below the
+       specification's formula because of the choke's I*R drop.
+     - Minor
+     - The compression bench prints the larger of the two.
+     - Compression bench, row on vdg_rms_v at every corner (S1): 0.73 V at tt, 0.96 V at
+       ff_cold (limit 1.8 V).
+   * - m2. S11 at ss_hot extracted. res_generic_po is +15 % at the high corner and +7 % at
+       110 C, so a 50-55 ohm termination becomes 60-66 ohm and S11 about -9 dB at 2.1 GHz.
+     - Minor
+     - Termination centred at about 47 ohm at 27 C, rfin at most 0.75 pF all-in.
+     - Sparam bench, row s11_max_db at every corner (S1): -13.9 dB at tt, -12.8 dB at ss_hot
+       (limit -8 dB). Extracted by ``signoff run signoff/erdix.toml`` on the extracted array.
+   * - m3. Model sweep. A sweep of both codes up to code 16's drive + 6 dB misses code 8's
+       compression and the signal's peaks, and a 2 dB grid reads the 1 dB point about
+       0.2 dB off.
+     - Minor
+     - Planned: each code swept about its own drive in 1 dB levels, with the top set above the
+       signal's peak (see T5).
+     - Model bench, not yet built.
+   * - m4. Off gates at code 8. The 6 dB higher drive swings the off gates about 0.5 V at
+       signal peaks, so off units conduct and AM/AM expands.
+     - Minor
+     - None in the circuit, because a stronger pull-down costs S11 at low codes. The model
+       bench reports the off-gate peak at code 8.
+     - Model bench, stretch row aclr1_8cells, not yet built.
+   * - H1. Headroom hot with low Rb at 1.62 V. The budget covered ss_cold only, and no corner
+       joined low Rb, 110 C and 1.62 V, where the constant-gm current and the CS overdrive
+       rise.
+     - Serious
+     - Project corner tt_hot_lowres (tt devices, low res and cap, 110 C, 1.62 V) and row
+       compression_hot_lowvdd (ff_hot at 1.62 V). No change to the circuit was needed.
+     - Compression bench at both conditions (S1): core current 24.3 mA, x_k 0.47 V and
+       0.45 V, Pout +3.80 dBm and +3.76 dBm (limit +3 dBm).
+   * - H2. Capacitive start-up hiding a dead start-up branch. Both ramps and the kick act on
+       a bias that may have started by coupling alone.
+     - Serious
+     - The idle bench holds u at 0 V and q at VDD for 0.5 us at constant VDD, then releases
+       them. Row idle_restart at every corner and fault no_startup.
+     - Idle bench, row idle_restart (S1): 11.7-24.3 mA at every corner. With the start-up
+       removed the restart stays at 0.018 mA at ff_hot, and at tt and ss_hot the bias never
+       starts and the run ends in an error. Faults check caught no_startup in S1.
+   * - T1. Probes inside the drawn array. Extracted names are rewritten only where the deck
+       itself instantiates the drawn cell, so a probe through the fixture (``xfix.xdut``)
+       voids compression, stress, peak Vds and core current at every corner.
+     - Serious
+     - Benches that probe inside the array write the IP's four block instances at the
+       deck's top level.
+     - Compression rows from ``signoff run signoff/erdix.toml`` on the extracted array.
+   * - T2. Circuit fault on a drawn cell. A drawn cell is simulated from its layout, so
+       unit_open patched into the array's SPICE file changes nothing and the faults check
+       fails.
+     - Serious
+     - unit_open becomes the layout fault, a patch to the layout script rebuilt by
+       ``make layout``. Circuit faults go into blocks that stay schematic.
+     - Faults check of ``signoff run signoff/erdix.toml`` on the extracted array.
+   * - T3. Crossings in signoff/. CI runs every configuration there whole, so 18 crossing
+       corners beside the 6 of the sign-off exceed 400 core-minutes and end in SIGNOFF FAIL by
+       design.
+     - Serious
+     - The crossings live in ``crossings/erdix.toml``, outside signoff/, and are run by
+       ``make crossings``.
+     - ``make crossings``, recorded in doc/crossings.md, and the CI run's time.
+   * - T4. Meaning of compression in the ACLR and EVM rows. The compression row's drive and
+       the output 1 dB point lie up to 4 dB apart, about 8 dB of third-order ACLR.
+     - Serious
+     - Planned: the output 1 dB point of that corner and code, read from the sweep and
+       printed as op1db_dbm.
+     - Model bench, not yet built.
+   * - T5. Sweep top below the signal's peaks. With a PAPR of 9.7 dB the envelope reaches
+       about D + 11 dB at tt, above a fixed D + 8 dB top, and the bench's exit voids the
+       binding rows too.
+     - Serious
+     - Planned: a coarse first pass sets the top 2 dB above the peak at the EVM level, the
+       test signal is the NB-IoT SC-FDMA uplink (PAPR about 6 dB), and a range miss voids
+       only its own figure.
+     - Model bench, range and PAPR figures, not yet built.
+   * - L1. Unit centroids in the drawn core. A unit off the array centre takes a share of
+       current that follows the process gradient, and the untrimmed step rows rest on equal
+       units.
+     - Serious
+     - Each unit is two half-cells placed point-symmetric about the array centre, so every
+       unit's centroid, and that of every code, is the centre.
+     - The centroid printout of ``make layout``.
+   * - L2. Crossings of the specification's ranges (slow and cold, fast and hot at low
+       supply, passives against transistors), outside the five corners.
+     - Serious
+     - Each block's shortest bench is run there once, outside CI. A block that fails is
+       mended and kept as a row, or listed.
+     - ``make crossings``, recorded in doc/crossings.md.

@@ -1,0 +1,362 @@
+# Erdix design
+
+## 1. Overview and block diagram
+
+Erdix is a programmable-gain PA driver for the transmitter of an NB-IoT radio chip on SKY130.
+It runs at 1.9 GHz and sits between the on-chip modulator (50 ohm source) and an external power
+amplifier (50 ohm load through an off-chip choke and L-match). The gain stage is one
+single-ended cascode, split into 16 equal segments that share one drain. Sixteen static
+thermometer enable pins switch the segments, and code N is N pins high. A constant-gm beta
+multiplier biases the common-source gates through a replica mirror, and a replica stack sets
+the cascode gate voltage vcas.
+
+```
+ vdd ───────┬──────────────────────────────────────────────────┐
+            │                                                  │ choke Lch (board)
+  erdix_cgm ┤ ibias ─► replica mirror ─ vbias ───────────┐     │
+            │ icas ──► erdix_casbias ── vcas ───────┐    │     │
+                                                    ▼    ▼     │
+ rfin ──┬──────────────────────────────────►  erdix_array ─────┴── rfout ── board: Cp, DC block,
+        │                                   16 x erdix_unit                 Lm, 50 ohm load
+   erdix_term                               en0 .. en15 (drawn core)
+
+ erdix_unit k   vbias ─ select switch (on when en_k) ─ s ─┬─ erdix_half a ─┬─ rfout
+                                                          └─ erdix_half b ─┘
+                s ─ weak pull-down (on when en_k = 0) ─ vss
+                en_k ─ inverter ─ en_b_k
+ erdix_half     rfin ─ Cc ─ g ─ CS ─ x ─ cascode (gate vcas) ─ rfout
+                s ─ Riso ─ g
+```
+
+The top subcircuit `erdix` has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | in | RF input from a 50 ohm source, DC at 0 V through the termination |
+| rfout | out | shared cascode drain, DC fed by the off-chip choke |
+| en0 .. en15 | in | static thermometer enables, 1.8 V CMOS, code N = N pins high |
+| vdd | supply | 1.62-1.98 V |
+| vss | supply | ground, also the RF ground |
+
+Each block is one hand-written SPICE file in `spice/`, as listed below.
+
+| File | Block |
+|---|---|
+| erdix.spice | top level, instantiates the four leaves |
+| erdix_term.spice | shunt input termination |
+| erdix_array.spice | 16 unit instances, replica mirror and vbias decoupling (the drawn core) |
+| erdix_unit.spice | one segment: two half-cells, select switch, pull-down, enable inverter |
+| erdix_half.spice | half a segment: Cc, Riso, CS and cascode |
+| erdix_cgm.spice | constant-gm beta multiplier with start-up |
+| erdix_casbias.spice | cascode gate bias vcas |
+
+The sign-off configuration supplies the four leaves (erdix_term, erdix_array, erdix_cgm,
+erdix_casbias) from their own files, so `erdix.spice` includes none of them. The array file
+includes the unit, and the unit includes the half-cell.
+
+The figures of sections 2 to 4 were measured on the schematic of the first cut, in which each
+unit was still one cell, except those given for the half-cell.
+
+Every FET carries its junction areas and perimeters by the kit's finger rule. Drain and source
+strips are 0.29 um long, and the outer strips are sources (nf = 4 gives 2 drain strips inside
+and 3 source strips, nf = 8 gives 4 drain and 5 source strips).
+
+## 2. Gain segment and array
+
+### 2.1 Segment
+
+Each of the 16 segments is two half-cells and their shared select logic. A half-cell couples
+rfin to its own gate g through Cc, and its common-source device drives node x under a cascode
+whose gate sits on vcas and whose drain is rfout. The switched bias node s feeds both halves'
+gates through their own isolation resistors Riso. The two halves of a unit are placed
+point-symmetric about the centre of the drawn core, so every unit's centroid, and with it every
+code's, is the array centre. In the schematic each half draws its own mismatch, as it does in
+the layout.
+
+An enabled unit passes vbias through its select switch (a transmission gate) to s. In an off
+unit the switch opens, so no unit draws DC from vbias and vbias does not move with the code.
+The weak pull-down then holds s, and through the resistors both gates, at 0 V DC, so the CS
+devices are off. The cascode gates stay on vcas, so an off cell sees the same drain stress as
+an on cell. Each unit inverts its own enable, and the pins draw no static current.
+
+The half-cell's devices and the reasons for their sizes are given below.
+
+| Device | Size | Reason |
+|---|---|---|
+| Cc | cap_mim_m3_1, 7.05 x 7.05 um (104 fF) | half of the unit's input divider k = Cc/(Cc + Cg) of about 0.9 |
+| Riso | res_high_po, 0.35 x 19 um (20 kohm) | isolates the gate from the switch and vbias at RF, against about 1 kohm of gate node at 1.9 GHz |
+| CS | nfet_01v8, 12/0.15, two 6 um fingers | half of the unit's 24/0.15, gm 3.7 mS at 0.5 mA |
+| cascode | nfet_01v8, 16/0.15, two 8 um fingers | 4/3 of the CS, so its Vdsat at the peak current stays near 0.2 V |
+
+Cc's top plate is on the gate and its bottom plate on rfin, where its parasitic is driven from
+the 50 ohm side and counted in the array's rfin wire load. The CS runs at minimum L for fT
+(about 60 GHz here). Its gm keeps the gain's margin at ss_hot and after extraction, and near
+moderate inversion its Vdsat and the rise of its current where mobility falls stay small. The
+cascode's gm takes most of the CS current against the CS's own output conductance (the current
+transfer a). In the first cut each unit was one cell, with Cc 10 x 10 um (about 206 fF against
+about 23 fF at the gate), a CS of 24/0.15 and a cascode of 32/0.15, each in four fingers. Its
+gm was about 7.4 mS at 1 mA at tt.
+
+The unit's own devices are listed below.
+
+| Device | Size | Reason |
+|---|---|---|
+| select switch, NMOS | nfet_01v8, 0.42/0.15 | carries no DC, only passes vbias |
+| select switch, PMOS | pfet_01v8_lvt, 0.42/0.35 | LVT and its shortest L, so the switch stays on at 1.62 V and -40 C |
+| pull-down | nfet_01v8, 0.42/4 (about 30 kohm on) | holds s at 0 V DC in an off unit, weak so that an off unit's Cc is no shunt at rfin |
+| inverter | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | minimum devices |
+
+The select switch may be weak because it carries no DC, but it must stay on. At ss_cold
+(1.62 V, -40 C) both halves of a regular transmission gate sit below threshold, and the unit
+gates then settled with a 250 ns time constant. With the LVT PMOS half the idle bench's kick
+settles in 105-144 ns at every corner (409 ns at ss_cold before). A strong pull-down would turn
+every off unit's Cc into a shunt capacitor at rfin and cost S11 at low codes.
+
+### 2.2 Array
+
+The array instantiates the 16 units separately, never with m = 16, because copies made with m
+share one mismatch draw. A replica mirror of a quarter unit turns the constant-gm current ibias
+into the CS gate bias vbias. It is one 6 um CS finger under one 8 um cascode finger, with its
+cascode gate on the same vcas, so its x node sits where the units' x nodes sit and the unit
+current is 4 x ibias. It is diode-connected from the cascode drain to the CS gate (a low-voltage
+cascode mirror). vbias is about 0.97 V at tt, which leaves the replica cascode about 0.5 V of
+Vds.
+
+The array's devices are listed below.
+
+| Device | Size | Reason |
+|---|---|---|
+| Xu0 .. Xu15 | 16 x erdix_unit | separate instances for separate mismatch draws |
+| replica CS | nfet_01v8, 6/0.15 | one CS finger, a quarter unit |
+| replica cascode | nfet_01v8, 8/0.15 | one cascode finger, gate on vcas |
+| vbias decoupling | cap_mim_m3_1, 30 x 30 um (about 1.8 pF) | with the isolation resistors keeps the RF that leaks back from the gates off vbias |
+| rfin wire load | 110 fF | rfin strap over the array and the MIM bottom plates |
+| rfout wire load | 60 fF | rfout straps, two wide metal-4/5 lines along the array |
+
+The wire loads are estimates on the schematic and are removed once the core is drawn and
+extracted.
+
+## 3. Constant-gm bias
+
+erdix_cgm is a 1:4 beta multiplier with Rb in res_high_po. M1 (1 x W, a diode through its
+cascode Mc1) and M2 (4 x W, its source on Rb) share the gate u. The PMOS mirror M3/M4 forces
+equal currents, so Vgs1 - Vgs2 = I Rb and gm1 = c / Rb. The output ibias = 6 x I feeds the
+array's replica, so the units run at 24 x I each, and icas = 1 x I feeds erdix_casbias.
+I is 41 uA at tt, which gives 16.3 mA in the core.
+
+M1 is not a copy of the CS. At L = 0.15 um and the 42 uA that the 0.4 mA budget leaves,
+dI/I = 4 Vos / Vov1 made the core current's mismatch sigma 34 % (8-24 mA over 10 samples at tt).
+M1 is 16/1 instead, in weak to moderate inversion, where Vos is about 1 mV against I Rb = 76 mV.
+The core current's sigma is now 5.5 % at tt, of which the array's replica gives about 3 %. The
+units still track 1/Rb, and gm x Rb stays within -10 %..+5 % of tt over the five corners. The
+current moves less with temperature than with a long M1 in strong inversion (0.72 x tt at
+ss_cold and 1.5 x at ff_hot, against 0.62 x and 1.9 x with M1 at 8/2).
+
+Cascodes on both sides keep every branch's Vds independent of VDD. Without them the current
+moved 29 % over 1.62-1.98 V at tt, and with them 2-3 %. Both cascode pairs are self-biased by
+the branch current through a resistor (Rc on the NMOS side, Rp on the PMOS side), so they cost
+no extra current. The PMOS mirror is LVT, because a regular pfet_01v8 needs a Vsg of
+1.1-1.25 V at these currents and would leave M2's cascode in triode at 1.62 V (ss_cold).
+
+The start-up acts by DC, whatever the VDD ramp rate. A weak always-on pull-up Ms1 and a sense
+device Ms2 on t form an inverter. While the loop carries no current, t = u = 0 V, s is high and
+Ms3 pulls the PMOS gate line r down, so the PMOS turn on and feed M1, and the loop leaves the
+zero-current state within about 50 ns. Once the loop runs, t is near 0.9 V, Ms2 holds s at a
+few mV and Ms3 is off (about 1e-19 A). Only Ms1's 0.3-2 uA remain.
+
+The supply current at tt is 2 x 41 uA (core) + 247 uA (ibias) + 41 uA (icas) + 1 uA = 0.37 mA.
+
+The devices of erdix_cgm are listed below.
+
+| Device | Size | Reason |
+|---|---|---|
+| M1 | nfet_01v8, 16/1, 4 x 4 um | 16 um^2 of gate, Vth sigma 0.84 mV (kit: 3.4 mV um). At 41 uA it is in weak to moderate inversion (Vgs about 0.73 V), which leaves the PMOS stack its headroom at 1.62 V |
+| M2a .. M2d | nfet_01v8, 4 x 16/1 | K = 4 as four separate devices, each with its own mismatch draw |
+| Rb | res_high_po, 1 x 4.5 um (about 1.8 kohm) | sets I = 41 uA at tt (core current 16.2-16.3 mA), I Rb about 76 mV |
+| Mc1, Mc2a .. Mc2d | nfet_01v8_lvt, 4/0.5 | gate t = u + I Rc. LVT and narrow, so t (about 0.9 V) leaves the PMOS stack its headroom at 1.62 V. L = 0.5 um, so their sources (Vds of M1 and M2, 0.15-0.25 V, above 4 kT/q) hardly move with VDD |
+| Rc | res_high_po, 0.35 x 3.5 um (about 4.4 kohm) | I Rc (about 0.19 V) lifts t above u |
+| M3, M4 | pfet_01v8_lvt, 48/2, 8 x 6 um | 96 um^2 of gate against the LVT PMOS's large Vth mismatch (kit: 10.9 mV um, 1.1 mV here), moderate inversion (Vsg 0.75-0.95 V over corners). At W = 24 um the PMOS cascodes sat 0.1-0.13 V below saturation at ff_hot, 1.62 V |
+| Mc3, Mc4 | pfet_01v8_lvt, 48/0.5 | gate r = q - I Rp, so M3 and M4 both sit at a Vsd of about I Rp plus the Vsg difference, whatever VDD. Short L, they only shield |
+| Rp | res_high_po, 0.35 x 4.5 um (about 5.4 kohm) | I Rp about 0.22 V at tt (0.29 V at ff_hot, where Mc4 then sits at the edge of saturation) |
+| M5, Mc5 | pfet_01v8_lvt, 288/2 and 288/0.5, 48 fingers | ibias, 6 x the unit, 247 uA at tt. Cascoded like M4, so the ratio holds with vbias (0.88-0.93 V) at any VDD |
+| M6 | pfet_01v8_lvt, 48/2 | icas, 1 x the unit (41 uA at tt). Not cascoded, because vcas (1.17-1.37 V) leaves no room for a cascode at 1.62 V. At ss_hot and ff_hot at 1.62 V it sags 8-15 %, which only lowers x_k a little |
+| Ms1 | pfet_01v8, 0.42/8 | weak always-on pull-up, 0.3-2 uA. A regular pfet_01v8 so that it stays weak at ff_hot |
+| Ms2 | nfet_01v8, 1/0.15 | sense device on t (0.9 V in operation, 0 V with no current). Sinks tens of times Ms1's current in operation, so s sits at a few mV |
+| Ms3 | nfet_01v8, 1/0.5 | pulls r to ground while s is high. Strong with s at 1-1.6 V, off in operation |
+
+## 4. Cascode bias
+
+erdix_casbias makes vcas from a diode-connected cascode replica Mc over a common-source replica
+Mt in triode, fed by icas (one unit current of erdix_cgm, 41 uA at tt). Then
+vcas = Vgs(Mc) + Vds(Mt) and x_k = vcas - Vgs(unit cascode). Mt is a short-channel nfet like the
+CS, with its gate on the diode node, so its Vds follows the CS overdrive (mobility, velocity
+saturation and the constant-gm current). x_k then stays 0.22-0.30 V above the CS's Vdsat at
+every corner. A two-diode stack would put x_k at one Vgs and add Vth's rise at cold.
+
+The resulting x_k is given below for each corner.
+
+| Corner | ss_cold | ff_cold | tt | ss_hot | ff_hot | ff_hot at 1.62 V |
+|---|---|---|---|---|---|---|
+| x_k | 0.33 V | 0.36 V | 0.41 V | 0.46 V | 0.51 V | 0.45 V |
+
+x_k can't also be 0.40 V at ss_cold. A margin that follows the overdrive shrinks where mobility
+is high, and lifting it there would push the hot corners past 0.5 V, into the headroom at
+1.62 V. Rf separates the stack from the decoupled output. No DC flows into the cascode gates, so
+vcas equals the diode node, and at RF the MIM holds every cascode gate.
+
+The devices of erdix_casbias are listed below.
+
+| Device | Size | Reason |
+|---|---|---|
+| Mc | nfet_01v8, 0.6/0.15 | cascode replica at the unit cascode's L. It runs at about 2.4 x the unit cascode's current density, which adds a part of the overdrive to x_k |
+| Mt | nfet_01v8, 0.42/0.18 | CS replica in triode (gate at vcas, about 1.3 V). Its Vds (about 0.23 V at tt) with Mc's extra overdrive sets x_k. With L = 1 um the spread of x_k over corners was nearly twice as wide |
+| Rf | res_high_po, 1 x 6 um (about 2.3 kohm) | with the MIM a 15 MHz low-pass on the noise of the stack and of the icas mirror. It also makes icas and vcas two nets |
+| Cd | cap_mim_m3_1, 48 x 48 um (about 4.6 pF) | \|Z(vcas)\| 16.4 ohm at 1.9 GHz at tt and 17.8 ohm at ff_cold (low cap, limit 20 ohm), so the cascode gates are an RF ground |
+
+## 5. Termination
+
+erdix_term is one res_generic_po bar (48.2 ohm/sq at tt) from rfin to vss. Its value is centred
+near 47 ohm at 27 C, not 50 ohm, because res_generic_po reads +15 % at the high corner and +7 %
+at 110 C, and the rfin capacitance (units, MIM bottom plates and strap) lowers S11 further at
+2.1 GHz (design review, finding m2).
+
+The bar's size is given below.
+
+| Device | Size | Reason |
+|---|---|---|
+| R1 | res_generic_po, w = 6 um, l = 5.85 um | about 47 ohm at tt, 27 C. Wide enough for the 0.2 mA RF peak current and for a low relative CD error (the poly CD loss counts four times over w) |
+
+## 6. Output fixture
+
+Every bench places the IP in one shared board circuit (`benches/fixture/pa_load.spice`), which
+is not part of the IP. A choke Lch feeds rfout from the supply, a shunt Cp sits at rfout, and an
+ideal DC block Cblk and a series Lm lead to the 50 ohm load, which belongs to the bench (a
+resistor, or the second port of `.sp`). Each inductor has a series R = 2 pi 1.9 GHz L / 20 at
+every frequency, which gives Q = 20 at 1.9 GHz with the DC drop included. The values make
+Rd = 100 ohm at rfout at 1.9 GHz, computed with the losses. The total shunt capacitance at
+rfout is 1.96 pF, of which the array's drain and strap are a part, and Cp is the rest (tuned on
+the schematic at tt for the gain peak near 1.9-1.95 GHz). The output network's efficiency is
+0.883.
+
+The fixture's elements are listed below.
+
+| Element | Value | Note |
+|---|---|---|
+| Lch, Rch | 6 nH, 3.581 ohm | choke, 57 mV at 16 mA, its loss 1/16 of the load |
+| Cp | 1.65 pF | the rest of the 1.96 pF at rfout |
+| Cblk | 1 uF | ideal DC block |
+| Lm, Rlm | 4.50 nH, 2.686 ohm | series L-match |
+| Vsvdd | 0 V | sense source at the IP's vdd pin |
+| Vsrf | 0 V | sense source at the IP's rfout pin |
+
+The sense sources sit at the IP's own pins, so supply power is vsup x (I(Vsvdd) + I(Vsrf)). The
+charging currents of the DC block and of Cp flow from the choke into the board side of Vsrf and
+never through a sense source (design review, finding R6). Probes of rfout are taken at the IP's
+pin, behind Vsrf.
+
+## 7. Testbenches and their figures
+
+The benches are plain ngspice decks, one ngspice thread a run, each with the IP in the fixture
+of section 6. Each reports the DC current into rfout (icore_ma) beside its own figures, because
+a zero-current bias passes the S-parameter rows (design review, finding R4). After every bench
+that solves an operating point, `benches/oplog.py` reads the run's log in `$SIGNOFF_DIR` and
+fails the run when the log is missing or says "Transient op finished", since ngspice turns a
+failed operating point silently into a transient one and goes on, and such a point may be a
+dead or latched bias.
+
+Every result is created first with a value that fails its check, because `let const.X = ...`
+creates nothing when X does not exist yet and an `if` on a missing vector counts as false. A
+bench that loops over codes stops with an error when a code repeats the previous code's figures,
+because a failed analysis leaves the last code's plot current (design review, finding R5).
+
+### 7.1 Steps
+
+The steps bench runs one `.ac` at 1.9 GHz for each code from 1 to 16 in one deck, from a
+50 ohm source into a 50 ohm load. A gain that moves by less than 1e-6 dB from one code to the
+next stops the run. Its figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| gain_db | power gain \|S21\|^2 between the 50 ohm terminations at code 16 |
+| min_step_db | smallest G(N) - G(N-1), N = 2..16 |
+| step_err_db | largest \|G(N) - G(N-1) - 20log10(N/(N-1))\|, N = 4..16 |
+| icore_ma | DC current into rfout at code 16 |
+
+### 7.2 S-parameters
+
+The sparam bench runs one `.sp` from 0.1 to 6 GHz at every code. Port 1 is at rfin and port 2
+at the fixture's 50 ohm output, both with a 50 ohm reference and 0 V DC. The grid has 10 MHz
+steps (591 points), so 1.7 and 2.1 GHz are both on it. Each code's plot is destroyed after use,
+and a code that repeats any figure of the previous code stops the run. Its figures, taken over
+all codes, are listed below.
+
+| Figure | Meaning |
+|---|---|
+| s11_max_db | largest \|S11\| over 1.7-2.1 GHz |
+| k_min | smallest Rollett K = (1 - \|S11\|^2 - \|S22\|^2 + \|D\|^2) / (2 \|S12 S21\|) over 0.1-6 GHz |
+| delta_max | largest \|D\| = \|S11 S22 - S12 S21\| over 0.1-6 GHz |
+| icore_ma | DC current into rfout at code 16, from an operating point |
+
+### 7.3 Compression
+
+The compression bench measures output power at 1.9 GHz and code 16 at the specification's
+compression drive, in three steps:
+
+1. An operating point without drive gives icore_ma and the DC of unit 0's x node (xk_v).
+2. An `.ac` at 1.9 GHz gives the small-signal gain G = 20log10(2|v(out)|/|Vs|) between the
+   50 ohm source resistor and the 50 ohm load, as in the steps bench. A G outside 5-25 dB voids
+   the run, because a failed G would set the drive near +4 dBm and pass the row.
+3. A transient drives a 1.9 GHz sine from the 50 ohm source at the available power
+   Pin = 4 - G dBm (available power Vs_amp^2 / (8 x 50), with Vs_amp the open-circuit
+   amplitude). The amplitude that was set is read back from the source. The run settles for
+   120 periods (63 ns, for the bias and Cc time constants), and the fundamental is then taken
+   over the next 24 whole periods (12.6 ns) on a uniform grid of T/64 by a DFT at 1.9 GHz.
+
+The bench uses no `meas`. Every figure is computed from vectors, so a failed analysis leaves a
+vector missing, which voids the run or fails an explicit check (a transient that stops early,
+a short grid or a wrong step). The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| pout_dbm | fundamental power into the 50 ohm load |
+| vdg_rms_v | cascode drain-gate stress, the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2) and the waveform RMS of v(rfout) - v(vcas) over the window (design review, finding m1) |
+| vds_peak_v | largest drain-source voltage of unit 0's cascode over the window |
+| gain_used_db | the small-signal gain G |
+| drive_dbm | the available input power Pin |
+| icore_ma | DC current into rfout at no drive |
+| xk_v | DC of unit 0's x node at no drive |
+
+In the formula, v is the fundamental of rfout at the IP's pin and Vcas the DC of vcas over the
+window. Because the figures probe inside the array, the deck writes the IP's block instances at
+its own top level, so that the probes still resolve on the extracted array.
+
+### 7.4 Idle
+
+The idle bench proves that the bias starts and is stable (design review, findings R4 and R6).
+It runs at code 16 with every enable following the supply and no RF drive. VDD ramps from 0 to
+its corner value twice, in 10 ns and in 10 us, one transient each. Each ramp settles for 2 us,
+and the current is then taken over a 0.5 us window. After the window a 20 uA, 20 ns current
+pulse is injected into the beta multiplier's gate line u, which moves every bias of the IP. In
+the fast transient the beta multiplier is afterwards held in its zero-current state (u at 0 V,
+the PMOS gate line q at VDD, through ideal switches in the bench) for 0.5 us at constant VDD and then
+released. The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| icore_fast_ma, icore_slow_ma | DC current into rfout, mean over the 0.5 us window |
+| pdc_fast_mw, pdc_slow_mw | vdd x (I(vdd pin) + I(rfout pin)) over the same window |
+| flat_fast_pct, flat_slow_pct | peak-to-peak over mean of the rfout current over that window |
+| kick_fast_ns, kick_slow_ns | time from the end of the kick until the rfout current stays within 1 % of its value before it |
+| kick_peak_fast_pct, kick_peak_slow_pct | largest deviation of the rfout current after the kick |
+| restart_icore_ma | mean rfout current 2-2.5 us after release from the zero-current state |
+| pdc_mw, icore_ma | the fast ramp's figures |
+| icore_min_ma | the lowest of the two ramps and the restart |
+| kick_settle_ns | the slower of the two kicks |
+| flat_pct | the larger flatness |
+| icore_split_pct | \|fast - slow\| / fast, since both ramps must reach one state |
+
+The kick must move the current by more than 1 %, or the settling measure fails and the run
+stops. A current still outside 1 % in the last 0.5 us of its window reads as the whole window
+(1476 ns), which no row accepts. Each figure is printed only when the measures it rests on
+exist, and any failed measure ends the run with an error after the figures that do not rest on
+it.

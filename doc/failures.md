@@ -1,0 +1,133 @@
+# Erdix design failures
+
+Each failure met while Erdix was built is kept here with its cause and its fix. Sections follow
+the work in the order it was done, and entries are numbered within their section. Every figure
+names the run that showed it.
+
+## 1. First cut at the typical corner
+
+Unless an entry says otherwise, its figures come from
+`signoff sim signoff/erdix.toml BENCH --corner CORNER --samples 0` on the schematic.
+
+### 1.1 Steps bench gave every code the same gain
+
+- **Failure.** The enable loop wrote `alter ven{$&k}`. ngspice takes no braces there, so no
+  pin moved. Later `$&vsup` was not found once a new plot was current, because a `let` vector
+  lives in the plot made before it. The bench's fresh-value check (design review, finding R5)
+  stopped the run ("15 codes repeat the previous code's gain").
+- **Cause.** Scoping of the ngspice control language.
+- **Fix.** `alter ven$&k dc = $&vsupc` with the supply taken from `.csparam`, and the gains
+  kept in a vector made under `setplot const`.
+
+### 1.2 No core current
+
+- **Failure.** The gain was -79 dB at every code.
+- **Cause.** The array's bias port was named `ibias`, while the replica mirror and the units
+  used an inner net `vbias`. The constant-gm current went into a port that nothing else touched.
+- **Fix.** The array's port is `vbias`, the net that the replica diode sets and the units'
+  select switches pass.
+
+### 1.3 CS in triode with vcas = 1.1 V
+
+- **Failure.** Gain 9.7 dB, CS gds 2.0 mS and x_k = 0.21 V (steps bench at tt).
+- **Cause.** The cascode (W = 24 um at 1.08 mA) needs a Vgs of about 0.89 V, so 1.1 V left the
+  CS drain at 0.21 V. vcas had been taken as a plain number, not as
+  Vgs(cascode) + Vdsat(CS) + margin.
+- **Fix.** vcas about 1.3 V (x_k = 0.42 V at tt), made by erdix_casbias from a replica stack.
+
+### 1.4 Gain 12.9 dB at tt with a 16 um CS
+
+- **Failure.** The gain at tt was 12.9 dB against a budget of 13.4 dB.
+- **Cause.** At 1 mA a 16 um CS gives 5.7 mS, and the CS's own output conductance (0.62 mS)
+  against the cascode's gm takes 7 % of the current (a = 0.93).
+- **Fix.** CS 24 um (7.4 mS at 1 mA, nearer moderate inversion, lower Vdsat), cascode 32 um
+  (a up) and Cc 10 x 10 um (206 fF, k kept near 0.9). The gain became 14.9 dB at tt with ideal
+  bias.
+
+### 1.5 Fatal model error in the beta multiplier at ss
+
+- **Failure.** The beta multiplier gave a fatal model error at ss.
+- **Cause.** M2, drawn as one 4 um device with L = 0.15 um, fell in a kit bin whose ss
+  parameters are invalid.
+- **Fix.** M2 is made of separate devices (now four copies of M1).
+
+### 1.6 Bias current moved 29 % over 1.62-1.98 V
+
+- **Failure.** The constant-gm current followed the supply.
+- **Cause.** M2's drain followed VDD - Vsg4, and DIBL at L = 0.15 um moved the current. M3 and
+  M4 sat at different Vsd.
+- **Fix.** Self-biased NMOS and PMOS cascodes (Rc, Rp). The current now moves 2-3 %.
+
+### 1.7 M2's cascode in triode at 1.62 V
+
+- **Failure.** With a regular pfet_01v8 mirror, M2's cascode sat in triode at 1.62 V.
+- **Cause.** A regular pfet_01v8 needs a Vsg of 1.1-1.25 V at these currents.
+- **Fix.** A pfet_01v8_lvt mirror.
+
+### 1.8 Start-up took 1.3 us at ss_cold
+
+- **Failure.** The beta multiplier took 1.3 us to leave its zero-current state at ss_cold.
+- **Cause.** The injector had its source on u, so it acted as a follower and its Vgs collapsed
+  as u rose.
+- **Fix.** The injector pulls the PMOS gate line to vss instead. Start-up takes about 50 ns.
+
+### 1.9 Core current mismatch sigma 34 %
+
+- **Failure.** The core current spread over 8-24 mA in 10 samples at tt.
+- **Cause.** M1 was a copy of the CS (L = 0.15 um) at 42 uA, where dI/I = 4 Vos/Vov.
+- **Fix.** M1 16/1 in weak to moderate inversion and PMOS 48/2. The sigma is now 5.5 %.
+
+### 1.10 Core current at ff_hot 1.9 x tt
+
+- **Failure.** With a long M1 in strong inversion, the core current at ff_hot was 1.9 times
+  that at tt.
+- **Cause.** The current followed the long-channel mobility.
+- **Fix.** The weak-inversion M1 of entry 1.9. The current at ff_hot is 1.5 x tt (24.4 mA).
+
+### 1.11 Start-up sense node at 94 mV in operation
+
+- **Failure.** The start-up's sense node sat at 94 mV with the loop running.
+- **Cause.** The sense device had its gate on u (0.72 V, weak inversion), which barely turned
+  it on.
+- **Fix.** Its gate is on t (about 0.9 V).
+
+### 1.12 PMOS cascodes out of saturation at ff_hot, 1.62 V
+
+- **Failure.** The PMOS cascodes sat up to 0.13 V out of saturation.
+- **Cause.** W = 24 um was too narrow.
+- **Fix.** W = 48 um.
+
+### 1.13 x_k spread 0.47-0.87 V
+
+- **Failure.** x_k spread over 0.47-0.87 V across the corners.
+- **Cause.** The triode device in erdix_casbias had a long L and did not track the CS.
+- **Fix.** The triode device at the CS's short L under a narrow cascode replica. x_k now
+  spreads over 0.33-0.51 V.
+
+### 1.14 Unit gates settled with a 250 ns time constant at ss_cold
+
+- **Failure.** The idle bench's kick took 409 ns to settle.
+- **Cause.** At 1.62 V and -40 C both halves of the minimum select transmission gate sat
+  below threshold with vbias at 0.93 V.
+- **Fix.** The PMOS half in LVT (0.42/0.35). The kick settles in 137 ns.
+
+### 1.15 Fixture's sense source counted the DC block's charging current
+
+- **Failure.** The rfout current read 36 mA right after a 10 us ramp.
+- **Cause.** Vsrf sat between the choke and the node of Cp and the DC block, against the
+  design review's finding R6.
+- **Fix.** Vsrf sits between that node and the IP's rfout pin.
+
+### 1.16 Sparam bench read an S11 peak low
+
+- **Failure.** The worst S11 fell between grid points.
+- **Cause.** A dec 100 grid does not land on 2.1 GHz, where S11 is worst.
+- **Fix.** A linear 10 MHz grid with both band edges on it.
+
+### 1.17 A check on a missing vector passed
+
+- **Failure.** Bench checks passed on results that had never been computed.
+- **Cause.** `let const.X = ...` creates nothing when X is not already in const, and an `if`
+  on a missing vector counts as false.
+- **Fix.** Every result is created in const first with a value that fails its check. The
+  compression drive is read back from the source after `alter`.
