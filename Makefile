@@ -31,3 +31,17 @@ test: check-kit
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || { echo "make: signoff exited $$status" >&2; exit 1; } ;; \
 	    *) echo "make: sign-off verdict is not PASS or OPEN: $$last" >&2; exit 1 ;; \
 	  esac
+
+# ------------------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------------------
+.PHONY: crossings
+
+# The table is printed even when a run is voided, so that the misses show, and the target
+# then fails with signoff's own exit status.
+crossings: check-kit
+	@set -o pipefail; \
+	  signoff sim crossings/erdix.toml steps sparam compression idle --samples 0 \
+	    --out build/crossings -j 3; status=$$?; \
+	  python3 crossings/table.py | tee build/crossings/crossings.md || exit 1; \
+	  exit $$status

@@ -37,9 +37,4 @@ XMrcas  vbias vcas  xr    vss   sky130_fd_pr__nfet_01v8  w=8 l=0.15
 * 1.8 pF: 47 ohm at 1.9 GHz against 20 kohm of Riso, so leaked gate RF stays off vbias
 XCvb    vbias vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 
-* Wire loads
-* Estimates until the core is extracted: rfin strap and 32 MIM bottom plates, rfout straps.
-Cwrfin  rfin  vss   110f
-Cwrfout rfout vss   60f
-
 .ends erdix_array
