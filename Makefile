@@ -1,45 +1,72 @@
-# Erdix: the two commands of the README.
-#   make sim   every bench at the typical corner, then the results table (the main job)
-#   make test  what CI runs: the whole sign-off, then the pending list
-# Both need signoff, ngspice and the SKY130 kit under $PDK_ROOT.
+# ------------------------------------------------------------------------------------------
+# Makefile  Erdix layout, benches and sign-off
+# ------------------------------------------------------------------------------------------
+SHELL    := /bin/bash
+CONFIG   := signoff/erdix.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := steps sparam compression idle
+KIT       = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-SHELL   := /bin/bash
-CONFIG  := signoff/erdix.toml
-BENCHES := steps sparam compression idle
-KIT      = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+.PHONY: sim test check-kit layout crossings
 
-.PHONY: sim test check-kit
-
+# ------------------------------------------------------------------------------------------
+# Tools and kit
+# ------------------------------------------------------------------------------------------
 check-kit:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; fi
 	@if [ ! -f "$(KIT)" ]; then echo "make: the SKY130 kit is missing: no $(KIT)" >&2; exit 1; fi
-	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH (the project's sign-off tool)" >&2; exit 1; }
-	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
+	@for tool in signoff ngspice magic netgen klayout; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
+	done
 
-sim: check-kit
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
-	@echo; echo "Results at tt (schematic):"
-	@for b in $(BENCHES); do cat build/signoff/erdix.sim.$$b/spec/table.md; echo; done
+# ------------------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------------------
+# Old .mag files are removed first because the kit's generators rewrite reloaded device cells.
+layout: check-kit
+	@rm -rf build/layout && mkdir -p build/layout
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/erdix_array.tcl </dev/null
+	@test -s build/layout/erdix_array.gds || { echo "make: no build/layout/erdix_array.gds" >&2; exit 1; }
 
-test: check-kit
+# ------------------------------------------------------------------------------------------
+# Benches at the typical corner
+# ------------------------------------------------------------------------------------------
+sim: layout
+	@for b in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner tt --samples 0 --out build/sim/$$b || exit 1; \
+	done
+	@echo; echo "Results at tt (array extracted, other blocks schematic):"
+	@for b in $(BENCHES); do cat build/sim/$$b/spec/table.md; echo; done
+
+# ------------------------------------------------------------------------------------------
+# Sign-off of every configuration
+# ------------------------------------------------------------------------------------------
+# Only PASS and OPEN (every failure on signoff/pending) let CI through.
+test: layout
 	@mkdir -p build
-	@signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
+	@fail=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
 	  status=$${PIPESTATUS[0]}; \
-	  echo; echo "Pending (signoff/pending):"; cat signoff/pending; echo; \
-	  last=$$(tail -n 1 build/signoff-run.log); \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in \
-	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || { echo "make: signoff exited $$status" >&2; exit 1; } ;; \
-	    *) echo "make: sign-off verdict is not PASS or OPEN: $$last" >&2; exit 1 ;; \
-	  esac
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) \
+	      [ $$status -eq 0 ] || { echo "make: signoff exited $$status on $$config" >&2; fail=1; } ;; \
+	    *) echo "make: $$config ends in '$$last'" >&2; fail=1 ;; \
+	  esac; \
+	done; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; echo; \
+	exit $$fail
 
 # ------------------------------------------------------------------------------------------
 # Corner crossings, outside CI
 # ------------------------------------------------------------------------------------------
-.PHONY: crossings
-
 # The table is printed even when a run is voided, so that the misses show, and the target
 # then fails with signoff's own exit status.
-crossings: check-kit
+crossings: layout
 	@set -o pipefail; \
 	  signoff sim crossings/erdix.toml steps sparam compression idle --samples 0 \
 	    --out build/crossings -j 3; status=$$?; \

@@ -6,7 +6,9 @@ start-up, and a third time before the drawn core and the model were begun. Every
 there with a concrete case is kept below with its fix and the run that covers it.
 
 Results marked S1 come from ``signoff run signoff/erdix.toml`` of 2026-12-20 on the schematic
-with estimated wire loads. The table lists each case in the order of the reviews, followed by
+with estimated wire loads. Results marked S3 come from ``make test`` of 2026-12-20, which runs
+``signoff run`` on ``signoff/erdix.toml`` and ``signoff/erdix_array.toml`` with the array
+extracted from its layout (capacitance only) and the other blocks schematic. The table lists each case in the order of the reviews, followed by
 two rows for the drawn core and the crossings.
 
 .. list-table::
@@ -24,8 +26,8 @@ two rows for the drawn core and the crossings.
      - Rd = 100 ohm, k >= 0.9, a >= 0.95, N gm >= 85 mS and the rfin loss counted, for
        13.4 dB at tt. CS 24/0.15 at 1 mA (7.4 mS), cascode 32/0.15, Cc 206 fF.
      - Steps bench, row gain at every corner (S1): 14.51 dB at tt, 14.99 dB at ss_hot,
-       12.97 dB at ff_hot (worst). The extraction's share is shown by
-       ``signoff run signoff/erdix.toml`` on the extracted array.
+       12.97 dB at ff_hot (worst). Extracted (S3): 13.82 dB at tt, 12.37 dB at ff_hot
+       (worst), above the 12 dB budget for the extraction.
    * - R2. Headroom at ss_cold, +4 dBm out. At Rd = 125 ohm the 0.85 V swing and the stack
        need more than 1.62 V, and a two-diode vcas puts x_k one Vgs up, about 0.1 V higher at
        ss_cold.
@@ -50,7 +52,7 @@ two rows for the drawn core and the crossings.
        with 20 uA and releases a forced zero-current state at constant VDD. A log with
        "Transient op finished" fails its bench.
      - Rows core_current_idle, idle_restart, idle_ramps_agree, idle_flatness,
-       idle_kick_settling and idle_kick_moves at every corner, and fault no_startup in the
+       bias_loop_settling and idle_kick_moves at every corner, and fault no_startup in the
        faults check (S1): every row met (restart 11.7-24.3 mA, kick settling 105-144 ns,
        flatness <= 0.08 %), fault caught.
    * - R5. Stale measures. A failed code keeps the previous code's figure, so a step reads
@@ -59,7 +61,7 @@ two rows for the drawn core and the crossings.
      - Steps and sparam stop when a code repeats the previous code's figures. Compression
        stops when G lies outside 5-25 dB and prints the G and drive it used.
      - Fault unit_open (unit 7 disconnected), row step_error (S1): 1.16 dB at tt with the
-       fault, 0.057 dB without, caught.
+       fault, 0.057 dB without, caught. On the drawn core the fault is half_open (T2).
    * - R6. Supply power after the VDD ramp. The fixture's DC block charges through the choke
        and the 50 ohm load, so about 30 mA still flows and pdc reads about 80 mW.
      - Serious
@@ -86,7 +88,8 @@ two rows for the drawn core and the crossings.
      - Minor
      - Termination centred at about 47 ohm at 27 C, rfin at most 0.75 pF all-in.
      - Sparam bench, row s11_max_db at every corner (S1): -13.9 dB at tt, -12.8 dB at ss_hot
-       (limit -8 dB). Extracted by ``signoff run signoff/erdix.toml`` on the extracted array.
+       (limit -8 dB). Extracted (S3): -11.6 dB at tt, -11.1 dB at ff_cold (worst), within the
+       -10 dB budget. The extracted rfin carries 129 fF of shunt wiring.
    * - m3. Model sweep. A sweep of both codes up to code 16's drive + 6 dB misses code 8's
        compression and the signal's peaks, and a 2 dB grid reads the 1 dB point about
        0.2 dB off.
@@ -122,21 +125,26 @@ two rows for the drawn core and the crossings.
      - Serious
      - Benches that probe inside the array write the IP's four block instances at the
        deck's top level.
-     - Compression rows from ``signoff run signoff/erdix.toml`` on the extracted array.
+     - Compression bench on the extracted array (S3): every corner gives its figures
+       through ``xarr.xu0_xa_x``; Pout +3.61 dBm at ss_cold (worst), stress 0.96 V at
+       ff_cold.
    * - T2. Circuit fault on a drawn cell. A drawn cell is simulated from its layout, so
        unit_open patched into the array's SPICE file changes nothing and the faults check
        fails.
      - Serious
      - unit_open becomes the layout fault, a patch to the layout script rebuilt by
        ``make layout``. Circuit faults go into blocks that stay schematic.
-     - Faults check of ``signoff run signoff/erdix.toml`` on the extracted array.
+     - Fault half_open, a patch to ``layout/erdix_array.tcl`` that leaves unit 7's half b off
+       rfout, rebuilt by ``make layout`` and caught by row step_error in the faults check
+       (S3).
    * - T3. Crossings in signoff/. CI runs every configuration there whole, so 18 crossing
        corners beside the 6 of the sign-off exceed 400 core-minutes and end in SIGNOFF FAIL by
        design.
      - Serious
      - The crossings live in ``crossings/erdix.toml``, outside signoff/, and are run by
        ``make crossings``.
-     - ``make crossings``, recorded in doc/crossings.md, and the CI run's time.
+     - ``make crossings``, recorded in doc/crossings.md, and the CI run's wall and CPU time
+       (S3).
    * - T4. Meaning of compression in the ACLR and EVM rows. The compression row's drive and
        the output 1 dB point lie up to 4 dB apart, about 8 dB of third-order ACLR.
      - Serious
@@ -157,7 +165,10 @@ two rows for the drawn core and the crossings.
      - Serious
      - Each unit is two half-cells placed point-symmetric about the array centre, so every
        unit's centroid, and that of every code, is the centre.
-     - The centroid printout of ``make layout``.
+     - The centroid printout of ``make layout``: every unit's two halves at (x, y) and
+       (94.755 - x, 110.3 - y) um, centroid 0.000 um from the centre (47.378, 55.150) um; the
+       script stops on any other. Step error over 150 mismatch samples, extracted (S3):
+       0.161 dB (limit 0.5 dB).
    * - L2. Crossings of the specification's ranges (slow and cold, fast and hot at low
        supply, passives against transistors), outside the five corners.
      - Serious

@@ -129,12 +129,11 @@ The array's devices are listed below.
 | Xu0 .. Xu15 | 16 x erdix_unit | separate instances for separate mismatch draws |
 | replica CS | nfet_01v8, 6/0.15 | one CS finger, a quarter unit |
 | replica cascode | nfet_01v8, 8/0.15 | one cascode finger, gate on vcas |
-| vbias decoupling | cap_mim_m3_1, 30 x 30 um (about 1.8 pF) | with the isolation resistors keeps the RF that leaks back from the gates off vbias |
-| rfin wire load | 110 fF | rfin strap over the array and the MIM bottom plates |
-| rfout wire load | 60 fF | rfout straps, two wide metal-4/5 lines along the array |
+| vbias decoupling | cap_mim_m3_1, 30 x 30 um (about 1.8 pF) | 47 ohm at 1.9 GHz against 20 kohm of Riso, so the RF that leaks back from the gates stays off vbias |
 
-The wire loads are estimates on the schematic and are removed once the core is drawn and
-extracted.
+Before the core was drawn the schematic carried estimated wire loads of 110 fF at rfin and
+60 fF at rfout. They were removed once the core was drawn, and every run now simulates the
+array from its extraction (section 8).
 
 ## 3. Constant-gm bias
 
@@ -234,16 +233,16 @@ ideal DC block Cblk and a series Lm lead to the 50 ohm load, which belongs to th
 resistor, or the second port of `.sp`). Each inductor has a series R = 2 pi 1.9 GHz L / 20 at
 every frequency, which gives Q = 20 at 1.9 GHz with the DC drop included. The values make
 Rd = 100 ohm at rfout at 1.9 GHz, computed with the losses. The total shunt capacitance at
-rfout is 1.96 pF, of which the array's drain and strap are a part, and Cp is the rest (tuned on
-the schematic at tt for the gain peak near 1.9-1.95 GHz). The output network's efficiency is
-0.883.
+rfout is about 1.96 pF, of which the array's drain and straps are a part, and Cp is the rest.
+Cp was first tuned on the schematic (1.65 pF) and then retuned once on the extracted array at tt
+to 1.5 pF, which puts the gain peak at 1.95 GHz. The output network's efficiency is 0.883.
 
 The fixture's elements are listed below.
 
 | Element | Value | Note |
 |---|---|---|
 | Lch, Rch | 6 nH, 3.581 ohm | choke, 57 mV at 16 mA, its loss 1/16 of the load |
-| Cp | 1.65 pF | the rest of the 1.96 pF at rfout |
+| Cp | 1.5 pF | the rest of the shunt capacitance at rfout, with the extracted array |
 | Cblk | 1 uF | ideal DC block |
 | Lm, Rlm | 4.50 nH, 2.686 ohm | series L-match |
 | Vsvdd | 0 V | sense source at the IP's vdd pin |
@@ -339,24 +338,74 @@ and the current is then taken over a 0.5 us window. After the window a 20 uA, 20
 pulse is injected into the beta multiplier's gate line u, which moves every bias of the IP. In
 the fast transient the beta multiplier is afterwards held in its zero-current state (u at 0 V,
 the PMOS gate line q at VDD, through ideal switches in the bench) for 0.5 us at constant VDD and then
-released. The figures are listed below.
+released. Every window is read on a 1 ns grid by index, so the bench prints no measure of its own and
+only the named figures below appear in the run's output.
 
 | Figure | Meaning |
 |---|---|
-| icore_fast_ma, icore_slow_ma | DC current into rfout, mean over the 0.5 us window |
-| pdc_fast_mw, pdc_slow_mw | vdd x (I(vdd pin) + I(rfout pin)) over the same window |
-| flat_fast_pct, flat_slow_pct | peak-to-peak over mean of the rfout current over that window |
-| kick_fast_ns, kick_slow_ns | time from the end of the kick until the rfout current stays within 1 % of its value before it |
-| kick_peak_fast_pct, kick_peak_slow_pct | largest deviation of the rfout current after the kick |
+| pdc_mw | vdd x (I(vdd pin) + I(rfout pin)) over the fast ramp's window |
+| icore_ma | DC current into rfout, mean over the fast ramp's window |
+| icore_min_ma | the lowest of the fast ramp's, the slow ramp's and the restart's current |
 | restart_icore_ma | mean rfout current 2-2.5 us after release from the zero-current state |
-| pdc_mw, icore_ma | the fast ramp's figures |
-| icore_min_ma | the lowest of the two ramps and the restart |
-| kick_settle_ns | the slower of the two kicks |
-| flat_pct | the larger flatness |
 | icore_split_pct | \|fast - slow\| / fast, since both ramps must reach one state |
+| flat_pct | the larger peak-to-peak over mean of the rfout current over the two windows |
+| kick_settle_ns | the slower of the two kicks, from the end of the kick until the rfout current stays within 1 % of its value before it |
+| kick_peak_fast_pct | largest deviation of the rfout current after the fast ramp's kick |
 
-The kick must move the current by more than 1 %, or the settling measure fails and the run
-stops. A current still outside 1 % in the last 0.5 us of its window reads as the whole window
-(1476 ns), which no row accepts. Each figure is printed only when the measures it rests on
-exist, and any failed measure ends the run with an error after the figures that do not rest on
-it.
+A bias with no current after a ramp, or a kick that moves the current by less than 1 %, stops
+the run with an error. A current still outside 1 % in the last 0.5 us of its window reads as the
+whole window (1476 ns), which no row accepts.
+
+### 7.5 Array transconductance
+
+The array_gm bench, in `signoff/erdix_array.toml`, feeds the array alone from erdix_cgm and
+erdix_casbias, with the termination at rfin and a 50 ohm source. rfout is held at the supply, an
+AC short, so gm_ms is the short-circuit transconductance from the rfin pin to the rfout pin at
+1.9 GHz and code 16. It holds the input divider k and the cascode's current transfer as well as
+the units' gm, so its row (at least 85 mS, the plan's N gm) is stricter than the plan's device
+figure.
+
+## 8. Drawn core
+
+The array is drawn by `layout/erdix_array.tcl`, one Magic script that places the kit's device
+generators and paints the wires, run by `make layout` into `build/`. Its floorplan is given
+below.
+
+| Part | Placement |
+|---|---|
+| Half-cells | 4 rows x 8 columns at a pitch of 11.2 x 27.8 um, all in one orientation. Unit k's half a sits at row k/8, column k%8, and half b at its point reflection through the centre. |
+| Inside a half-cell | Riso runs vertically on the left, Cc sits at the top with its via stack outside the cap, and the CS and the cascode sit below it in one column. A substrate tap and the vss stack are on the right, and the s tracks at the far right. |
+| Bias replica | a 5.6 um column at the centre of the array, the cascode above the centre line and the CS below it |
+| Dummies | 38 nfets with every terminal on vss, one row above and one below the array and two at each row's ends |
+| Select switches | 16 switch cells below the array on one nwell tied to vdd, each joined to its two halves by a metal3 line in a channel under the bottom dummy row |
+| vbias MIM | 30 x 30 um, right of the switch strip |
+| Ports | rfin metal3 on the left, rfout metal5 on the right, vss metal5 on the left, vcas metal2 on the right, vbias metal2 and vdd metal1 at the left of the switch strip, en0..en15 metal2 on the lower edge of each switch cell |
+
+Every unit's two halves sit at (x, y) and (94.755 - x, 110.3 - y) um about the centre
+(47.378, 55.150) um, so every unit's centroid is the centre. The script prints each unit's two
+positions and the distance of its centroid from the centre, and stops without writing anything
+when a distance is not zero.
+
+rfout and vss run on metal5: 3.0 um and 4.0 um straps along each row (6.1 mA a row at ff_hot)
+and 12 um spines (24.4 mA DC, about 30 mA peak). The width is taken from the DC current density
+of metal5 in the kit's technology LEF for the high-density standard cells (section LAYER met5,
+10.17 mA/um average at 90 C), with at least five times the current in each strap to cover
+110 C. rfin runs on metal3 straps over the MIM bottom plates with a 2 um spine on the left.
+
+The core measures 153.1 x 154.9 um (23,714 um2). DRC with the kit's KLayout deck and Magic's
+full rules gives zero errors, and LVS matches 211 devices and 22 ports. The halves of a unit are
+identical to LVS, so each half's g and x nets are labelled with their schematic names in the top
+cell, and probes such as `xarr.xu0.xa.x` reach the extracted net `xarr.xu0_xa_x`.
+
+The extraction (capacitance only) gives the wiring below, from `signoff extract
+signoff/erdix_array.toml erdix_array` on 2026-12-20.
+
+| Net | Capacitance | Main parts |
+|---|---|---|
+| rfin | 317 fF | 129 fF shunt (vss 76, s 31, vcas 16, rfout 4.5), 188 fF across the 32 coupling capacitors |
+| rfout | 257 fF | x 113, vss 87, vcas 29, s 19 |
+| all nets | 1446 fF | |
+
+The 188 fF across the coupling capacitors (5.4-6.0 fF a capacitor) equals the MIM model's
+perimeter term, so the extraction may count that fringe twice. It raises k by about 0.5 % and
+the gain by about 0.05 dB, and is left as extracted.

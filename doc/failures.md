@@ -131,3 +131,37 @@ Unless an entry says otherwise, its figures come from
   on a missing vector counts as false.
 - **Fix.** Every result is created in const first with a value that fails its check. The
   compression drive is read back from the source after `alter`.
+
+## 2. Corners, crossings and the drawn core
+
+Figures of this section come from `signoff sim signoff/erdix.toml BENCH --corner tt
+--samples 0` on 2026-12-20, with the array extracted from `make layout` unless an entry says
+otherwise.
+
+### 2.1 LVS left the gate and x nets of a segment unnamed
+
+- **Failure.** The first extraction matched, but the g and x nets of the two halves of a
+  segment carried generated names, so a probe such as `xarr.xu0.xa.x` found no vector.
+- **Cause.** The two halves of a segment are identical to netgen (96 symmetries), so it has no
+  way to tell which layout half is `xa` and which is `xb`.
+- **Fix.** Each half-cell's g and x nets are labelled in the top cell with their schematic
+  names (`xu0_xa_x`, `xu0_xa_g`, ...).
+
+### 2.2 Gain fell 0.77 dB on the extraction
+
+- **Failure.** Gain at 1.9 GHz and code 16 fell from 14.46 dB (schematic) to 13.69 dB at tt,
+  with the gain peak moved down to 1.87 GHz.
+- **Cause.** The extraction puts 257 fF on rfout against the 60 fF estimated before drawing,
+  so the board's shunt capacitance was too large, and 317 fF on rfin against 110 fF (of which
+  188 fF lies across the coupling capacitors, where it raises k).
+- **Fix.** The board's Cp retuned once at tt from 1.65 pF to 1.5 pF, which puts the gain peak
+  at 1.95 GHz. Gain at tt is 13.82 dB. The rest of the loss is the extracted gate and x node
+  capacitance, inside the 1 dB that the gain budget keeps for extraction.
+
+### 2.3 Vbias decoupling corner stated wrongly
+
+- **Failure.** The comment beside the vbias MIM gave a 0.4 MHz corner.
+- **Cause.** The 32 isolation resistors lie in parallel (625 ohm), which with 1.8 pF gives
+  about 140 MHz, not 0.4 MHz.
+- **Fix.** The comment now gives the MIM's reactance at 1.9 GHz (47 ohm against 20 kohm of
+  Riso), which is what the capacitor is for. No device changed.
