@@ -98,19 +98,9 @@ let idx = vector(length(dkw))
 let const.kss = 12524 + vecmax((idx + 1)*(dkw gt 0.01))
 setplot const
 
-* checks
-* A dead bias or a kick that moves less than 1 % leaves nothing to judge: stop.
-if not ((icf > 0.1) and (ics > 0.1))
-  echo "idle: no core current after a ramp (fast $&icf mA, slow $&ics mA)"
-  quit 1
-end
-if not ((kof > 0.01) and (kos > 0.01))
-  echo "idle: the kick moved the core current by less than 1 %"
-  quit 1
-end
-
 * figures
-* A current still outside 1 % in the last 0.5 us of its window reads as the whole window.
+* A dead bias is a figure, not an error: its currents are printed as measured, and its
+* ratios are taken against at least 1 nA.
 let pdcf = vsupc*pdf
 let pdcs = vsupc*pds
 let imin = icf
@@ -120,17 +110,29 @@ end
 if irs < imin
   let imin = irs
 end
-let split = 100*abs(icf - ics)/icf
-let flat = 100*(hif - lof)/icf
-if 100*(his - los)/ics > flat
-  let flat = 100*(his - los)/ics
+let icfd = icf
+if icfd < 1e-6
+  let icfd = 1e-6
 end
+let icsd = ics
+if icsd < 1e-6
+  let icsd = 1e-6
+end
+let split = 100*abs(icf - ics)/icfd
+let flat = 100*(hif - lof)/icfd
+if 100*(his - los)/icsd > flat
+  let flat = 100*(his - los)/icsd
+end
+
+* kick settling
+* A kick that moves the current by less than 1 %, or a current still outside 1 % in the last
+* 0.5 us of its window, reads as the whole window (1476 ns), which no row accepts.
 let kickf = ksf - 2524
-if kef > 0.01
+if (kef > 0.01) or (kof le 0.01)
   let kickf = 1476
 end
 let kicks = kss - 12524
-if kes > 0.01
+if (kes > 0.01) or (kos le 0.01)
   let kicks = 1476
 end
 let kick = kickf

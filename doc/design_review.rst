@@ -174,4 +174,7 @@ two rows for the drawn core and the crossings.
      - Serious
      - Each block's shortest bench is run there once, outside CI. A block that fails is
        mended and kept as a row, or listed.
-     - ``make crossings``, recorded in doc/crossings.md.
+     - ``make crossings`` on the extracted array (run X2 of 2026-12-20, doc/crossings.md):
+       every row met at all 18 crossings. Worst cases gain 11.89 dB (ff_hot_1v62), Pout
+       +3.58 dBm (ff_cold_highres_1v62), S11 -10.96 dB (ff_cold_1v62), stress 1.03 V
+       (ff_cold_highres). No block was mended and no corner added.

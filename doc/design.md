@@ -89,7 +89,7 @@ The half-cell's devices and the reasons for their sizes are given below.
 | cascode | nfet_01v8, 16/0.15, two 8 um fingers | 4/3 of the CS, so its Vdsat at the peak current stays near 0.2 V |
 
 Cc's top plate is on the gate and its bottom plate on rfin, where its parasitic is driven from
-the 50 ohm side and counted in the array's rfin wire load. The CS runs at minimum L for fT
+the 50 ohm side. The CS runs at minimum L for fT
 (about 60 GHz here). Its gm keeps the gain's margin at ss_hot and after extraction, and near
 moderate inversion its Vdsat and the rise of its current where mobility falls stay small. The
 cascode's gm takes most of the CS current against the CS's own output conductance (the current
