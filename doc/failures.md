@@ -165,3 +165,17 @@ otherwise.
   about 140 MHz, not 0.4 MHz.
 - **Fix.** The comment now gives the MIM's reactance at 1.9 GHz (47 ohm against 20 kohm of
   Riso), which is what the capacitor is for. No device changed.
+
+### 2.4 Faults check missed the dead start-up
+
+- **Failure.** `signoff run signoff/erdix.toml --only faults` (2026-12-20) reported fault
+  no_startup as not caught: "no item of spec:idle_restart went from pass to fail", because 5
+  of its 6 idle runs gave no value. Only ff_hot, where leakage starts both ramps, printed a
+  restart current (0.019 mA).
+- **Cause.** The idle bench stopped with an error when a ramp left no core current, so a dead
+  bias voided the run instead of failing its rows, and a voided run is no catch.
+- **Fix.** A dead bias is now a figure: the bench prints every current as measured, takes its
+  ratios against at least 1 nA, and reads a kick that moves the current by less than 1 % as the
+  whole 1476 ns window. With the fault, `signoff sim signoff/erdix.toml idle --samples 0` on a
+  patched copy misses idle_restart, startup and bias_loop_settling at all six corners; without
+  it every idle row is met.
