@@ -427,6 +427,9 @@ pin vdd   m1 [expr {-8.0 - $spine}] [expr {$switchY + 0.2}] [expr {-7.0 - $spine
 pin vss   m5 [expr {-8.0 - $spine}] [expr {$centreY - 1.0}] -8.0 [expr {$centreY + 1.0}]
 
 select top cell
+
+# Magic's start-up cell is empty and has no name to write under.
+cellname delete (UNNAMED)
 writeall force
 gds write erdix_array.gds
 quit -noprompt
