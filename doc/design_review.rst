@@ -76,7 +76,8 @@ two rows for the drawn core and the crossings.
        sparam 3 s, compression 11 s, idle 10 s). The model runs one ngspice process a code
        with a staircase drive.
      - S1 timed, wall and CPU: 1 min 40 s wall, 10.8 CPU-minutes (budget 150
-       core-minutes).
+       core-minutes). S3 (``.ci/run`` on a clean clone, 8 cores, array extracted): 11 min 56 s
+       wall, 69.7 CPU-minutes, so about 35 min on a 2-core machine.
    * - m1. Stress figure. The waveform RMS of v(rfout) - v(vcas) reads about 50 mV below the
        specification's formula because of the choke's I*R drop.
      - Minor
@@ -118,7 +119,9 @@ two rows for the drawn core and the crossings.
        them. Row idle_restart at every corner and fault no_startup.
      - Idle bench, row idle_restart (S1): 11.7-24.3 mA at every corner. With the start-up
        removed the restart stays at 0.018 mA at ff_hot, and at tt and ss_hot the bias never
-       starts and the run ends in an error. Faults check caught no_startup in S1.
+       starts and the run ends in an error. Faults check caught no_startup in S1. Since the idle
+       bench prints a dead bias as figures, the fault misses idle_restart at all six corners
+       (0.9 nA to 0.019 mA) and is caught in S3.
    * - T1. Probes inside the drawn array. Extracted names are rewritten only where the deck
        itself instantiates the drawn cell, so a probe through the fixture (``xfix.xdut``)
        voids compression, stress, peak Vds and core current at every corner.
@@ -135,16 +138,16 @@ two rows for the drawn core and the crossings.
      - unit_open becomes the layout fault, a patch to the layout script rebuilt by
        ``make layout``. Circuit faults go into blocks that stay schematic.
      - Fault half_open, a patch to ``layout/erdix_array.tcl`` that leaves unit 7's half b off
-       rfout, rebuilt by ``make layout`` and caught by row step_error in the faults check
-       (S3).
+       rfout, rebuilt by ``make layout``: row step_error reads 0.59-0.62 dB at all six corners
+       (limit 0.5 dB), caught in the faults check (S3).
    * - T3. Crossings in signoff/. CI runs every configuration there whole, so 18 crossing
        corners beside the 6 of the sign-off exceed 400 core-minutes and end in SIGNOFF FAIL by
        design.
      - Serious
      - The crossings live in ``crossings/erdix.toml``, outside signoff/, and are run by
        ``make crossings``.
-     - ``make crossings``, recorded in doc/crossings.md, and the CI run's wall and CPU time
-       (S3).
+     - ``make crossings`` (22 min wall with three processes, run X2 in doc/crossings.md),
+       outside CI; the CI run S3 takes 11 min 56 s wall and 69.7 CPU-minutes.
    * - T4. Meaning of compression in the ACLR and EVM rows. The compression row's drive and
        the output 1 dB point lie up to 4 dB apart, about 8 dB of third-order ACLR.
      - Serious

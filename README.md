@@ -98,7 +98,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason
 
 While designing: `signoff sim signoff/erdix.toml BENCH --corner tt --samples 0`.
 `.ci/run` installs the Python packages of `requirements.txt`, checks the tools and calls
-`make test`, timed.
+`make test`, timed. Run S3 took 11 min 56 s of wall time and 69.7 CPU-minutes on 8 cores, so a
+2-core machine needs about 35 minutes. `make crossings` is not part of CI.
 
 ## 4. Documents
 
