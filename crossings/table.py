@@ -109,12 +109,6 @@ def number(value):
     return f"{value:.3g}"
 
 
-def missed(row, value):
-    if row.get("stretch"):
-        return False
-    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
-
-
 def describe(corner, condition=""):
     settings = dict(corner)
     for setting in condition.split():
@@ -135,7 +129,7 @@ def main():
 
     # figures, misses and voids at each corner
     benches = {figure.split(".")[0] for _, figure in COLUMNS}
-    figures, measured, missed_figures, extras = {}, set(), set(), []
+    figures, measured, extras = {}, set(), []
     for row_name, where, value, unit, netlist in values:
         row = rows_by_name.get(row_name)
         if row is None:
@@ -148,23 +142,16 @@ def main():
             extras.append((row, corner_name, condition, value, unit))
             continue
         figures[(row["figure"], corner_name)] = value
-        if missed(row, value):
-            missed_figures.add((row["figure"], corner_name))
     judged = [row for row in rows if not row.get("stretch") and not row.get("samples")
               and row["figure"].split(".")[0] in benches]
 
     def applies(row, corner_name):
         return corner_name in row.get("corners", [corner_name])
 
-    def notes(corner_name):
-        found = []
-        for row in judged:
-            if not applies(row, corner_name):
-                continue
-            if (row["name"], corner_name) not in measured:
-                found.append(f"{row['name']} (void)")
-            elif not row.get("at") and missed(row, figures[(row["figure"], corner_name)]):
-                found.append(row["name"])
+    # rows that gave no figure at a corner; the verdicts are signoff's, in the second table
+    def voided(corner_name):
+        found = [row["name"] for row in judged
+                 if applies(row, corner_name) and (row["name"], corner_name) not in measured]
         return ", ".join(found) or "none"
 
     # crossings table
@@ -172,7 +159,7 @@ def main():
         corner["name"] != "tt", PROCESS_ORDER.get(corner["process"], 9),
         corner.get("res", ""), corner["vdd"], corner["temp"]))
     headings = ["Corner", "Process", "Res/cap", "VDD (V)", "Temp (C)"]
-    headings += [heading for heading, _ in COLUMNS] + ["Rows missed"]
+    headings += [heading for heading, _ in COLUMNS] + ["Rows void"]
     print("| " + " | ".join(headings) + " |")
     print("|" + "---|" * len(headings))
     for corner in ordered:
@@ -182,14 +169,13 @@ def main():
         for _, figure in COLUMNS:
             value = figures.get((figure, name))
             if value is not None:
-                text = number(value)
-                cells.append(f"**{text}**" if (figure, name) in missed_figures else text)
+                cells.append(number(value))
             elif any(row["figure"] == figure and not row.get("at") and applies(row, name)
                      for row in rows if not row.get("samples")):
                 cells.append("void")
             else:
                 cells.append("")
-        cells.append(notes(name))
+        cells.append(voided(name))
         print("| " + " | ".join(cells) + " |")
 
     # worst case of each row, as signoff judged it
@@ -217,8 +203,7 @@ def main():
     # rows run under extra conditions
     print()
     for row, corner_name, condition, value, unit in extras:
-        verdict = "missed" if missed(row, value) else "met"
-        print(f"{row['name']} at {corner_name} with {condition}: {number(value)} {unit}, {verdict}.")
+        print(f"{row['name']} at {corner_name} with {condition}: {number(value)} {unit}.")
     for row in judged:
         if row.get("at"):
             for corner_name in row.get("corners", corner_by_name):
