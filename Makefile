@@ -4,11 +4,11 @@
 SHELL    := /bin/bash
 CONFIG   := signoff/erdix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := steps sparam compression idle
+BENCHES  := steps sparam compression idle model
 KIT       = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test check-kit layout crossings
+.PHONY: sim test pytest check-kit layout crossings
 
 # ------------------------------------------------------------------------------------------
 # Tools and kit
@@ -41,10 +41,19 @@ sim: layout
 	@for b in $(BENCHES); do cat build/sim/$$b/spec/table.md; echo; done
 
 # ------------------------------------------------------------------------------------------
+# Model tests
+# ------------------------------------------------------------------------------------------
+# pytest exits 5 when it collects no test, which must fail here as much as a failed case.
+pytest:
+	@python3 -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	  if [ $$status -eq 5 ]; then echo "make: pytest collected no test" >&2; fi; \
+	  exit $$status
+
+# ------------------------------------------------------------------------------------------
 # Sign-off of every configuration
 # ------------------------------------------------------------------------------------------
 # Only PASS and OPEN (every failure on signoff/pending) let CI through.
-test: layout
+test: pytest layout
 	@mkdir -p build
 	@fail=0; \
 	for config in $(CONFIGS); do \

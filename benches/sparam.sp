@@ -24,6 +24,8 @@ Xfix    vsup  vdd   rfp   out   erdix_board
 * ------------------------------------------------------------------------------------------
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 * Accumulators live in const, so that each code's .sp plot can be destroyed after use.
 setplot const
 let s11m = vector(17)
@@ -39,6 +41,7 @@ let k = 0
 while k < 16
   setplot const
   let n = k + 1
+  set curves = sparam_code$&n
   * A failed analysis leaves the previous code's figures here, which the fresh-value check catches.
   let s11m[n] = s11m[n-1]
   let kmn[n] = kmn[n-1]
@@ -64,6 +67,8 @@ while k < 16
   let const.fs11 = vecmax(f*(s11band eq vecmax(s11band)))
   let const.fk = vecmax(f*(kr eq vecmin(kr)))
   let const.fd = vecmax(f*(dd eq vecmax(dd)))
+  * curves for the datasheet's plots
+  wrdata $curves s11db kr dd
   set pn = $curplot
   setplot const
   let a1 = s11m[n]

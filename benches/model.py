@@ -1,0 +1,259 @@
+# ------------------------------------------------------------------------------------------
+# model.py  Erdix model bench: transistor sweeps, then the model
+# ------------------------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.plan import sweep_top_db  # noqa: E402
+
+# ------------------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------------------
+F0             = 1.9e9
+PERIOD         = 1 / F0
+GRID           = 32                          # points a period
+CODES          = (16, 8)
+COMPRESSION_DB = 4.0                         # compression row's drive: D = 4 - G dBm
+
+# levels in dB relative to D
+COARSE_LEVELS  = (-4, 0, 4, 8, 12, 16)
+LOW_LEVELS     = (-20, -18, -16, -14, -12)
+FINE_FROM      = -10
+HOLDOUT_LEVEL  = -6
+
+# periods
+FIRST_SETTLE   = 10                          # first level, from the operating point
+RAMP           = 1                           # between levels
+SETTLE         = 6
+WINDOW         = 10
+COARSE_SETTLE  = 4
+COARSE_WINDOW  = 4
+HOLDOUT_RAMP   = 10
+HOLDOUT_SETTLE = 50
+HOLDOUT_WINDOW = 20
+
+HEADER = "corner,code,point,level_db,pin_dbm,pout_dbm,phase_deg,gain_db,noise_dbm_hz"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------------------
+def circuit_lines():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return [
+        "* circuit.spice  written by benches/model.py",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice/erdix.spice'}",
+        f".include {ROOT / 'benches/fixture/pa_load.spice'}",
+        f".include {ROOT / 'benches/fixture/enables.spice'}",
+    ]
+
+
+def run_deck(folder, deck, stimulus=None):
+    """Runs one deck in its own folder and returns its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "circuit.spice").write_text("\n".join(circuit_lines()) + "\n")
+    if stimulus is not None:
+        (folder / "stimulus.spice").write_text(stimulus)
+    shutil.copyfile(ROOT / deck, folder / "run.sp")
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice exited {status} in {folder.name}; see {folder / 'run.log'}")
+
+    # A failed operating point turns silently into a transient one.
+    if "transient op finished" in text.lower():
+        raise BenchError(f"the operating point failed in {folder.name}")
+    for line in text.splitlines():
+        if line.startswith("Error") or "no such vector" in line:
+            raise BenchError(f"{folder.name}: {line.strip()}")
+    return text
+
+
+# ------------------------------------------------------------------------------------------
+# Small signal and noise
+# ------------------------------------------------------------------------------------------
+def small_signal(run):
+    text = run_deck(run / "small", "benches/model_small.sp")
+    values = {}
+    for code, name, number in re.findall(r"^code (\d+): (\w+) = (\S+)$", text, re.M):
+        values[(int(code), name)] = float(number)
+    for code in CODES:
+        for name in ("icore_ma", "gain_db", "noise_dbm_hz", "noise_term_pct"):
+            if (code, name) not in values or not math.isfinite(values[(code, name)]):
+                raise BenchError(f"small: no {name} for code {code}")
+    if values[(16, "gain_db")] == values[(8, "gain_db")]:
+        raise BenchError("small: codes 16 and 8 give the same gain: stale analysis")
+    return values
+
+
+# ------------------------------------------------------------------------------------------
+# Staircases
+# ------------------------------------------------------------------------------------------
+def amplitude(pin_dbm):
+    """Open-circuit amplitude of a 50 ohm source with this available power."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def staircase(pins, first, ramp, settle, window):
+    """PWL envelope from zero, and the window (first period, periods) of each level."""
+    points = [(0.0, 0.0)]
+    windows = []
+    period = 0
+    for index, pin in enumerate(pins):
+        period += ramp
+        points.append((period * PERIOD, amplitude(pin)))
+        period += first if index == 0 else settle
+        windows.append((period, window))
+        period += window
+        points.append((period * PERIOD, amplitude(pin)))
+    return points, windows, period
+
+
+def stimulus_text(points, code, periods):
+    pwl = "\n".join(f"+ {time:.9e} {value:.9e}" for time, value in points)
+    return (f"* stimulus.spice  written by benches/model.py\n"
+            f"Vamp    amp   0     pwl(\n{pwl} )\n"
+            f".csparam code = {code}\n"
+            f".csparam tstop = {periods * PERIOD:.9e}\n")
+
+
+def fundamental(values, times, start, count):
+    segment = slice(start * GRID, (start + count) * GRID)
+    return 2 * np.mean(values[segment] * np.exp(-2j * np.pi * F0 * times[segment]))
+
+
+def measure(folder, windows, periods):
+    data = np.loadtxt(folder / "stair.txt", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise BenchError(f"{folder.name}: stair.txt is not time, v(out), v(src)")
+    times, vout, vsrc = data.T
+    if len(times) < periods * GRID:
+        raise BenchError(f"{folder.name}: {len(times)} points, fewer than {periods * GRID}")
+    step = PERIOD / GRID
+    if abs(times[1] - times[0] - step) > 1e-3 * step:
+        raise BenchError(f"{folder.name}: grid step {times[1] - times[0]:.4g} s, not T/{GRID}")
+
+    # fundamental over whole periods, and its drift between the window's halves
+    points = []
+    for start, count in windows:
+        out = fundamental(vout, times, start, count)
+        src = fundamental(vsrc, times, start, count)
+        half = count // 2
+        early = fundamental(vout, times, start, half)
+        late = fundamental(vout, times, start + count - half, half)
+        points.append({
+            "pin_dbm":   10 * math.log10(abs(src) ** 2 / (8 * 50) / 1e-3),
+            "pout_dbm":  10 * math.log10(abs(out) ** 2 / (2 * 50) / 1e-3),
+            "phase_deg": math.degrees(np.angle(out / src)),
+            "drift_db":  abs(20 * math.log10(abs(late) / abs(early))),
+        })
+    return points
+
+
+def sweep(run, name, code, drive, levels, first, ramp, settle, window):
+    pins = [drive + level for level in levels]
+    points, windows, periods = staircase(pins, first, ramp, settle, window)
+    folder = run / name
+    run_deck(folder, "benches/model_stair.sp", stimulus_text(points, code, periods))
+    measured = measure(folder, windows, periods)
+    for level, pin, point in zip(levels, pins, measured):
+        error = point["pin_dbm"] - pin
+        if abs(error) > 0.1:
+            raise BenchError(f"{name}: level {level} dB reads {point['pin_dbm']:.3f} dBm at "
+                             f"the source, not {pin:.3f} dBm")
+
+        # ngspice's own time points fall between the grid's, so linearize scales the
+        # fundamental by up to cos(pi/32) alike at the source and the output. The source's
+        # known amplitude takes that factor out.
+        point["pin_dbm"] = pin
+        point["pout_dbm"] -= error
+        point["level_db"] = level
+    return measured
+
+
+# ------------------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------------------
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    small = small_signal(run)
+    rows = []
+    drifts = []
+
+    # coarse pass, then the sweep of each code
+    tops = {}
+    for code in CODES:
+        gain = small[(code, "gain_db")]
+        drive = COMPRESSION_DB - gain
+        coarse = sweep(run, f"coarse{code}", code, drive, COARSE_LEVELS,
+                       FIRST_SETTLE, RAMP, COARSE_SETTLE, COARSE_WINDOW)
+        try:
+            top = sweep_top_db(np.array([p["pin_dbm"] for p in coarse]),
+                               np.array([p["pout_dbm"] for p in coarse]),
+                               np.array([p["phase_deg"] for p in coarse]), gain)
+        except ValueError as err:
+            raise BenchError(f"coarse{code}: no sweep top: {err}") from None
+        tops[code] = max(top, 0)
+        levels = list(LOW_LEVELS) + [level for level in range(FINE_FROM, tops[code] + 1)
+                                     if level != HOLDOUT_LEVEL]
+        for point in sweep(run, f"sweep{code}", code, drive, levels,
+                           FIRST_SETTLE, RAMP, SETTLE, WINDOW):
+            rows.append((code, "sweep", point))
+            drifts.append(point["drift_db"])
+
+    # held-out point, on its own
+    drive = COMPRESSION_DB - small[(16, "gain_db")]
+    (point,) = sweep(run, "holdout16", 16, drive, [HOLDOUT_LEVEL],
+                     HOLDOUT_SETTLE, HOLDOUT_RAMP, 0, HOLDOUT_WINDOW)
+    rows.append((16, "holdout", point))
+
+    # sweep file
+    lines = [HEADER]
+    for code, kind, point in rows:
+        lines.append(",".join([
+            corner, str(code), kind, f"{point['level_db']:d}", f"{point['pin_dbm']:.4f}",
+            f"{point['pout_dbm']:.4f}", f"{point['phase_deg']:.4f}",
+            f"{small[(code, 'gain_db')]:.4f}", f"{small[(code, 'noise_dbm_hz')]:.3f}"]))
+    (run / "sweep.csv").write_text("\n".join(lines) + "\n")
+
+    # bench figures
+    print(f"noise_dbm_hz = {small[(16, 'noise_dbm_hz')]:.3f}")
+    print(f"noise_term_pct = {small[(16, 'noise_term_pct')]:.2f}")
+    print(f"sweep_top_db = {tops[16]}")
+    print(f"sweep_top_8cells_db = {tops[8]}")
+    print(f"settle_drift_db = {max(drifts):.4f}")
+    sys.stdout.flush()
+
+    # model
+    status = subprocess.run([sys.executable, "-m", "model.figures", str(run / "sweep.csv")],
+                            cwd=ROOT).returncode
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as err:
+        print(f"model: {err}", file=sys.stderr)
+        sys.exit(1)

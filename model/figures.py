@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------------------------------
+# figures.py  Erdix model figures from a sweep file
+# ------------------------------------------------------------------------------------------
+import argparse
+import sys
+
+import numpy as np
+
+from model.measure import evm_pct, signal_aclr_dbc
+from model.pa import ModelRangeError, PaModel, dbm_to_watt
+from model.signal import SEED, demodulate, papr_db, uplink_signal
+from model.sweep import SweepError, read_sweep
+
+ACLR_BACKOFF_DB = 6.0
+EVM_BACKOFF_DB  = 3.0
+EVM_CODE        = 16
+
+# The noise draws from its own stream of the seed, apart from the data bits.
+NOISE_STREAM    = 1
+
+# Figures in print order
+ORDER = [
+    "aclr1_dbc",       "aclr1_8cells_dbc", "evm_pct",          "agreement_db",
+    "op1db_dbm",       "op1db_8cells_dbm", "signal_aclr_dbc",  "signal_papr_db",
+    "fit_residual_db", "fit_residual_deg",
+]
+REQUIRED        = ("aclr1_dbc", "agreement_db")
+SUFFIX          = {16: "", 8: "_8cells"}
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model.figures",
+        description="Prints the Erdix model figures (ACLR1, EVM, agreement) from a sweep file.")
+    parser.add_argument("sweep", help="sweep CSV written by the model bench")
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the data and the noise")
+    return parser.parse_args(argv)
+
+
+# ------------------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------------------
+def compute(sweep, seed=SEED):
+    """Figures and reasons for those left out, as two dicts keyed by figure name."""
+    figures, reasons = {}, {}
+
+    # Models of both codes
+    models = {}
+    for code, code_sweep in sweep.codes.items():
+        try:
+            models[code] = PaModel.from_sweep(code_sweep)
+        except ValueError as error:
+            raise SweepError(f"{sweep.path}: no fit to the points of code {code}: {error}") \
+                from None
+
+    # Undistorted signal
+    signal = uplink_signal(seed)
+    rate = signal.sample_rate
+    figures["signal_aclr_dbc"] = signal_aclr_dbc(signal.samples, rate)
+    figures["signal_papr_db"] = papr_db(signal.samples)
+
+    # Fit quality
+    figures["fit_residual_db"] = max(model.residual_db for model in models.values())
+    figures["fit_residual_deg"] = max(model.residual_deg for model in models.values())
+
+    # Compression points
+    op1db = {}
+    for code, model in models.items():
+        name = f"op1db{SUFFIX[code]}_dbm"
+        op1db[code] = model.compression_dbm()
+        if op1db[code] is None:
+            reasons[name] = (f"gain never falls 1 dB below its small-signal value up to the "
+                             f"sweep top {model.top_dbm:.2f} dBm, code {code}")
+        else:
+            figures[name] = op1db[code]
+
+    # ACLR1 at 6 dB below compression
+    for code, model in models.items():
+        name = f"aclr1{SUFFIX[code]}_dbc"
+        if op1db[code] is None:
+            reasons[name] = f"code {code} never reaches 1 dB compression in the sweep"
+            continue
+        try:
+            level = model.drive_for_output(signal.samples, op1db[code] - ACLR_BACKOFF_DB)
+        except ModelRangeError as error:
+            reasons[name] = str(error)
+            continue
+        output = model.apply(signal.samples * np.sqrt(dbm_to_watt(level)))
+        figures[name] = signal_aclr_dbc(output, rate)
+
+    # EVM at 3 dB below compression, with the output noise
+    model = models[EVM_CODE]
+    if op1db[EVM_CODE] is None:
+        reasons["evm_pct"] = f"code {EVM_CODE} never reaches 1 dB compression in the sweep"
+    else:
+        try:
+            level = model.drive_for_output(signal.samples, op1db[EVM_CODE] - EVM_BACKOFF_DB)
+        except ModelRangeError as error:
+            reasons["evm_pct"] = str(error)
+        else:
+            rng = np.random.default_rng((seed, NOISE_STREAM))
+            x = signal.samples * np.sqrt(dbm_to_watt(level))
+            output = model.apply(x, rate, rng)
+            figures["evm_pct"] = evm_pct(demodulate(output, signal),
+                                         demodulate(signal.samples, signal))
+
+    # Agreement at the held-out point
+    held = sweep.holdout
+    try:
+        figures["agreement_db"] = abs(float(models[held.code].cw_output_dbm(held.pin_dbm))
+                                      - held.pout_dbm)
+    except ModelRangeError as error:
+        reasons["agreement_db"] = str(error)
+    return figures, reasons
+
+
+# ------------------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------------------
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        sweep = read_sweep(arguments.sweep)
+        figures, reasons = compute(sweep, arguments.seed)
+    except SweepError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+    for name in ORDER:
+        if name in figures:
+            print(f"{name} = {figures[name]:.3f}")
+        else:
+            print(f"model: {name} not printed: {reasons[name]}")
+    return 1 if any(name not in figures for name in REQUIRED) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
