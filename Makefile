@@ -8,7 +8,7 @@ BENCHES  := steps sparam compression idle model
 KIT       = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest check-kit layout crossings
+.PHONY: sim test pytest check-kit layout crossings plots
 
 # ------------------------------------------------------------------------------------------
 # Tools and kit
@@ -81,3 +81,12 @@ crossings: layout
 	    --out build/crossings -j 3; status=$$?; \
 	  python3 crossings/table.py | tee build/crossings/crossings.md || exit 1; \
 	  exit $$status
+
+# ------------------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------------------
+# From a finished sign-off run: make plots RUN=build/signoff/erdix NAME=M1
+RUN  ?= build/signoff/erdix
+NAME ?= $(notdir $(RUN))
+plots:
+	python3 doc/plots.py $(RUN) --run $(NAME)

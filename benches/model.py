@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -41,6 +42,9 @@ HOLDOUT_RAMP   = 10
 HOLDOUT_SETTLE = 50
 HOLDOUT_WINDOW = 20
 
+# An off unit at code 8, whose gate the pull-down holds while Cc couples the drive onto it
+OFF_GATE       = ("xdut.xarr.xu8_xa_g", "xdut.xarr.xu8.xa.g")
+
 HEADER = "corner,code,point,level_db,pin_dbm,pout_dbm,phase_deg,gain_db,noise_dbm_hz"
 
 
@@ -64,6 +68,13 @@ def circuit_lines():
         f".include {ROOT / 'benches/fixture/pa_load.spice'}",
         f".include {ROOT / 'benches/fixture/enables.spice'}",
     ]
+
+
+def off_gate():
+    """The off unit's gate as the netlist names it: flat when extracted."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    flat, nested = OFF_GATE
+    return flat if flat.split(".")[-1] in netlist else nested
 
 
 def run_deck(folder, deck, stimulus=None):
@@ -134,7 +145,8 @@ def stimulus_text(points, code, periods):
     return (f"* stimulus.spice  written by benches/model.py\n"
             f"Vamp    amp   0     pwl(\n{pwl} )\n"
             f".csparam code = {code}\n"
-            f".csparam tstop = {periods * PERIOD:.9e}\n")
+            f".csparam tstop = {periods * PERIOD:.9e}\n"
+            f".save v(out) v(src) v({off_gate()})\n")
 
 
 def fundamental(values, times, start, count):
@@ -143,10 +155,15 @@ def fundamental(values, times, start, count):
 
 
 def measure(folder, windows, periods):
-    data = np.loadtxt(folder / "stair.txt", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 3:
-        raise BenchError(f"{folder.name}: stair.txt is not time, v(out), v(src)")
-    times, vout, vsrc = data.T
+    path = folder / "stair.txt"
+    names = path.open().readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    columns = {}
+    for name in ("time", "out", "src", off_gate()):
+        if name not in names:
+            raise BenchError(f"{folder.name}: stair.txt has no column {name}")
+        columns[name] = data[:, names.index(name)]
+    times, vout, vsrc, vgate = (columns[name] for name in ("time", "out", "src", off_gate()))
     if len(times) < periods * GRID:
         raise BenchError(f"{folder.name}: {len(times)} points, fewer than {periods * GRID}")
     step = PERIOD / GRID
@@ -166,6 +183,7 @@ def measure(folder, windows, periods):
             "pout_dbm":  10 * math.log10(abs(out) ** 2 / (2 * 50) / 1e-3),
             "phase_deg": math.degrees(np.angle(out / src)),
             "drift_db":  abs(20 * math.log10(abs(late) / abs(early))),
+            "gate_peak_v": float(np.max(vgate[start * GRID:(start + count) * GRID])),
         })
     return points
 
@@ -243,12 +261,30 @@ def main():
     print(f"sweep_top_db = {tops[16]}")
     print(f"sweep_top_8cells_db = {tops[8]}")
     print(f"settle_drift_db = {max(drifts):.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sweep_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     sys.stdout.flush()
 
     # model
-    status = subprocess.run([sys.executable, "-m", "model.figures", str(run / "sweep.csv")],
-                            cwd=ROOT).returncode
-    return status
+    model = subprocess.run([sys.executable, "-m", "model.figures", str(run / "sweep.csv")],
+                           cwd=ROOT, capture_output=True, text=True)
+    print(model.stdout, end="")
+    print(model.stderr, end="", file=sys.stderr)
+
+    # off gate at the top of the code-8 envelope, from the first level at or above it
+    found = re.search(r"^aclr1_peak_8cells_dbm = (\S+)$", model.stdout, re.M)
+    if found:
+        peak = float(found.group(1))
+        above = [point for code, kind, point in rows
+                 if code == 8 and kind == "sweep" and point["pin_dbm"] >= peak - 0.01]
+        if above:
+            print(f"offgate_peak_8cells_v = {above[0]['gate_peak_v']:.4f}")
+        else:
+            print("model: offgate_peak_8cells_v not printed: the code-8 envelope peak lies "
+                  "above the sweep")
+    else:
+        print("model: offgate_peak_8cells_v not printed: no code-8 ACLR operating point")
+    return model.returncode
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 * model_stair.sp  Erdix staircase of drive levels at one code
 * ------------------------------------------------------------------------------------------
 * benches/model.py writes both includes into the run folder: circuit.spice (header, netlist,
-* top level, board, enables) and stimulus.spice (the envelope, the code and the stop time).
+* top level, board, enables) and stimulus.spice (the envelope, the code, the stop time and the
+* saved nodes, which name an off unit's gate by the netlist's own naming).
 .include circuit.spice
 .include stimulus.spice
 
@@ -38,7 +39,6 @@ end
 
 * transient on a grid of T/32
 let dt = 1/1.9e9/32
-save v(out) v(src)
 tran $&dt $&tstop 0 $&dt
 set tplot = $curplot
 let const.tend = time[length(time)-1]
@@ -50,10 +50,10 @@ end
 
 * waveforms
 setplot $tplot
-linearize v(out) v(src)
+linearize
 set wr_singlescale
 set wr_vecnames
-wrdata stair.txt v(out) v(src)
+wrdata stair.txt all
 echo "model_stair: code $&code, $&tstop s written"
 .endc
 .end

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from model.measure import evm_pct, signal_aclr_dbc
-from model.pa import ModelRangeError, PaModel, dbm_to_watt
+from model.pa import ModelRangeError, PaModel, dbm_to_watt, watt_to_dbm
 from model.signal import SEED, demodulate, papr_db, uplink_signal
 from model.sweep import SweepError, read_sweep
 
@@ -22,7 +22,7 @@ NOISE_STREAM    = 1
 ORDER = [
     "aclr1_dbc",       "aclr1_8cells_dbc", "evm_pct",          "agreement_db",
     "op1db_dbm",       "op1db_8cells_dbm", "signal_aclr_dbc",  "signal_papr_db",
-    "fit_residual_db", "fit_residual_deg",
+    "fit_residual_db", "fit_residual_deg", "aclr1_peak_dbm",   "aclr1_peak_8cells_dbm",
 ]
 REQUIRED        = ("aclr1_dbc", "agreement_db")
 SUFFIX          = {16: "", 8: "_8cells"}
@@ -74,19 +74,23 @@ def compute(sweep, seed=SEED):
         else:
             figures[name] = op1db[code]
 
-    # ACLR1 at 6 dB below compression
+    # ACLR1 at 6 dB below compression, and the envelope's peak input there
     for code, model in models.items():
         name = f"aclr1{SUFFIX[code]}_dbc"
+        peak = f"aclr1_peak{SUFFIX[code]}_dbm"
         if op1db[code] is None:
             reasons[name] = f"code {code} never reaches 1 dB compression in the sweep"
+            reasons[peak] = reasons[name]
             continue
         try:
             level = model.drive_for_output(signal.samples, op1db[code] - ACLR_BACKOFF_DB)
         except ModelRangeError as error:
             reasons[name] = str(error)
+            reasons[peak] = reasons[name]
             continue
-        output = model.apply(signal.samples * np.sqrt(dbm_to_watt(level)))
-        figures[name] = signal_aclr_dbc(output, rate)
+        x = signal.samples * np.sqrt(dbm_to_watt(level))
+        figures[name] = signal_aclr_dbc(model.apply(x), rate)
+        figures[peak] = float(watt_to_dbm(np.max(np.abs(x) ** 2)))
 
     # EVM at 3 dB below compression, with the output noise
     model = models[EVM_CODE]

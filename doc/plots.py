@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# plots.py  Datasheet plots from an Erdix sign-off run
+# ------------------------------------------------------------------------------------------
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.figures import ACLR_BACKOFF_DB  # noqa: E402
+from model.measure import ADJACENT_HZ, CHANNEL_HZ, aclr_sides, spectrum  # noqa: E402
+from model.pa import COMPRESSION_DB, ModelRangeError, PaModel, dbm_to_watt  # noqa: E402
+from model.signal import uplink_signal  # noqa: E402
+from model.sweep import SweepError, read_sweep  # noqa: E402
+
+# ------------------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------------------
+CODES          = range(1, 17)
+SPARAM_CODES   = (16, 8, 1)
+MODEL_CODES    = (16, 8)
+SPECTRUM_CODE  = 16
+REFERENCE      = "tt"
+BAND_GHZ       = (1.7, 2.1)
+S11_LIMIT_DB   = -8.0
+K_LIMIT        = 1.0
+
+# The command log prints its figures to three decimals.
+AGREE_DB       = 0.002
+
+VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
+SPARAM_COLUMNS = ("frequency", "s11db", "kr", "dd")
+STEP_LINE      = re.compile(r"^code\s+(\d+)\s+gain\s+(\S+)\s+dB\s*$")
+FIGURE_LINE    = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+CELL_TITLE     = re.compile(r"^\* (\w+)(, extracted by Magic)?$", re.MULTILINE)
+
+SIZE           = (6.4, 4.0)
+DPI            = 110
+COLOURS        = ["black", "tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple",
+                  "tab:brown", "tab:gray"]
+CODE_COLOURS   = {16: "tab:blue", 8: "tab:orange", 1: "tab:green"}
+LIMIT_COLOUR   = "tab:red"
+
+
+class PlotError(Exception):
+    """An input of the run that the plots cannot use."""
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(
+        description="Draws the Erdix datasheet plots from a sign-off run folder.",
+        epilog="example: python3 doc/plots.py build/signoff/erdix --run M1")
+    parser.add_argument("folder", type=Path, help="run folder, e.g. build/signoff/erdix")
+    parser.add_argument("--run", required=True, help="run name for the footers")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder of the PNGs")
+    return parser.parse_args()
+
+
+# ------------------------------------------------------------------------------------------
+# Reading the run
+# ------------------------------------------------------------------------------------------
+def read_text(path):
+    try:
+        return path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"{path}: cannot read: {error}") from None
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def run_corners(folder):
+    """Plain corner names of values.csv in their order, without samples or --at points."""
+    path = folder / "spec" / "values.csv"
+    lines = read_text(path).splitlines()
+    reader = csv.reader(lines)
+    if next(reader, None) != VALUES_HEADER:
+        raise PlotError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+
+    corners = []
+    for line, fields in enumerate(reader, start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise PlotError(f"{path} line {line}: {len(fields)} fields, not 5")
+        where = fields[1].strip()
+        if where and " " not in where and where not in corners:
+            corners.append(where)
+    if REFERENCE not in corners:
+        raise PlotError(f"{path}: no rows at {REFERENCE}")
+    return corners
+
+
+def bench_folder(folder, bench, corner):
+    path = folder / "spec" / bench / corner
+    if not path.is_dir():
+        raise PlotError(f"{path}: no run folder of bench {bench} at {corner}")
+    return path
+
+
+def netlist_note(path):
+    """Which cells were extracted, from the title comments of the bench's cells.spice."""
+    cells = path / "cells.spice"
+    text = read_text(cells)
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, flags=re.MULTILINE))
+    extracted, schematic = [], []
+    for name, flag in CELL_TITLE.findall(text):
+        if name in defined:
+            (extracted if flag else schematic).append(name)
+    if not extracted and not schematic:
+        raise PlotError(f"{cells}: no cell titles")
+
+    parts = []
+    if extracted:
+        parts.append(f"{', '.join(extracted)} extracted")
+    if schematic:
+        parts.append(f"{', '.join(schematic)} schematic")
+    return ", ".join(parts)
+
+
+def read_steps(path):
+    """Gain in dB at 1.9 GHz of codes 1..16, from the steps bench's run.log."""
+    log = path / "run.log"
+    gains = {}
+    for line in read_text(log).splitlines():
+        match = STEP_LINE.match(line.strip())
+        if match:
+            code = int(match.group(1))
+            if code in gains:
+                raise PlotError(f"{log}: code {code} is printed twice")
+            gains[code] = number(match.group(2), f"{log}, code {code}")
+    missing = [code for code in CODES if code not in gains]
+    if missing:
+        raise PlotError(f"{log}: no gain of code {', '.join(map(str, missing))}")
+    return np.array([gains[code] for code in CODES])
+
+
+def read_sparam(path, code):
+    """Columns frequency, s11db, kr and dd of one code's wrdata file, by header name."""
+    data = path / f"sparam_code{code}"
+    lines = [line for line in read_text(data).splitlines() if line.strip()]
+    if not lines:
+        raise PlotError(f"{data}: empty")
+    header = lines[0].split()
+    absent = [name for name in SPARAM_COLUMNS if name not in header]
+    if absent:
+        raise PlotError(f"{data}: no column {', '.join(absent)} in the header")
+
+    rows = []
+    for line, text in enumerate(lines[1:], start=2):
+        fields = text.split()
+        if len(fields) != len(header):
+            raise PlotError(f"{data} line {line}: {len(fields)} columns, not {len(header)}")
+        rows.append([number(field, f"{data} line {line}") for field in fields])
+    table = np.array(rows)
+    columns = {name: table[:, header.index(name)] for name in SPARAM_COLUMNS}
+
+    frequency = columns["frequency"] / 1e9
+    if len(frequency) < 2 or frequency[0] > BAND_GHZ[0] or frequency[-1] < BAND_GHZ[1]:
+        raise PlotError(f"{data}: the frequencies do not cover "
+                        f"{BAND_GHZ[0]}-{BAND_GHZ[1]} GHz")
+    columns["frequency"] = frequency
+    return columns
+
+
+def read_figures(path):
+    """Figures printed as name = value in the model bench's command.log."""
+    log = path / "command.log"
+    figures = {}
+    for line in read_text(log).splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = number(match.group(2), f"{log}, {match.group(1)}")
+    return figures
+
+
+def expect(figures, name, value, where):
+    if name not in figures:
+        raise PlotError(f"{where}: no {name} printed")
+    if abs(figures[name] - value) > AGREE_DB:
+        raise PlotError(f"{where}: {name} = {figures[name]:.3f} printed, {value:.3f} "
+                        f"recomputed, so the plot would not show what the run measured")
+
+
+# ------------------------------------------------------------------------------------------
+# Model at tt
+# ------------------------------------------------------------------------------------------
+def model_of(sweep, code):
+    try:
+        return PaModel.from_sweep(sweep.codes[code])
+    except ValueError as error:
+        raise PlotError(f"{sweep.path}: no fit to the points of code {code}: "
+                        f"{error}") from None
+
+
+def compression_input(model, op1db):
+    # compression_point interpolates input and output along one segment, so the gain there
+    # is exactly the small-signal gain less 1 dB.
+    return op1db - (model.pout_dbm[0] - model.pin_dbm[0] - COMPRESSION_DB)
+
+
+def read_model(path):
+    sweep = read_sweep(path / "sweep.csv")
+    if sweep.corner != REFERENCE:
+        raise PlotError(f"{sweep.path}: rows of corner {sweep.corner}, not {REFERENCE}")
+    models = {code: model_of(sweep, code) for code in MODEL_CODES}
+    op1db = {code: models[code].compression_dbm() for code in MODEL_CODES}
+    if op1db[SPECTRUM_CODE] is None:
+        raise PlotError(f"{sweep.path}: code {SPECTRUM_CODE} never reaches "
+                        f"1 dB compression")
+    return sweep, models, op1db
+
+
+def aclr_spectra(model, op1db, figures, where):
+    """Spectra behind the ACLR1 figure, drive and output taken as the model bench does."""
+    expect(figures, "op1db_dbm", op1db, where)
+    signal = uplink_signal()
+    target = op1db - ACLR_BACKOFF_DB
+    try:
+        level = model.drive_for_output(signal.samples, target)
+    except ModelRangeError as error:
+        raise PlotError(f"{where}: {error}") from None
+    output = model.apply(signal.samples * np.sqrt(dbm_to_watt(level)))
+    distorted = spectrum(output, signal.sample_rate)
+    sides = aclr_sides(*distorted)
+    expect(figures, "aclr1_dbc", max(sides), where)
+
+    # Undistorted signal at the same average output
+    clean = signal.samples * np.sqrt(np.mean(np.abs(output) ** 2))
+    return target, distorted, spectrum(clean, signal.sample_rate), sides
+
+
+# ------------------------------------------------------------------------------------------
+# Figure helpers
+# ------------------------------------------------------------------------------------------
+def footer(figure, run, source):
+    figure.text(0.01, 0.01, f"doc/plots.py, run {run}, {source}", fontsize=6.5,
+                color="dimgray", ha="left", va="bottom")
+
+
+def save(figure, run, source, path):
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, run, source)
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"plots.py: wrote {path} ({path.stat().st_size} bytes)")
+
+
+def decibel_milliwatt(psd):
+    # A PSD bin of exactly zero would break the line, so it is floored far below the rest.
+    return 10 * np.log10(np.maximum(psd, np.max(psd) * 1e-20)) + 30
+
+
+# ------------------------------------------------------------------------------------------
+# Gain against code
+# ------------------------------------------------------------------------------------------
+def plot_gain_codes(gains, corners, source, run, out):
+    codes = np.array(CODES)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(corners):
+        axes.plot(codes, gains[corner], marker="o", markersize=3,
+                  linewidth=1.6 if corner == REFERENCE else 1.0,
+                  color=COLOURS[index % len(COLOURS)], label=corner)
+    ideal = gains[REFERENCE][-1] + 20 * np.log10(codes / 16)
+    axes.plot(codes, ideal, "k--", linewidth=0.9, label="20log10(N/16), tt code 16")
+
+    axes.set_xlabel("Code N (segments on)")
+    axes.set_ylabel("Power gain at 1.9 GHz (dB)")
+    axes.set_xticks(codes)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7.5, loc="lower right")
+    save(figure, run, source, out / "gain_codes.png")
+
+
+# ------------------------------------------------------------------------------------------
+# S11 and Rollett K
+# ------------------------------------------------------------------------------------------
+def plot_sparam(data, source, run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for axes in (top, bottom):
+        axes.axvspan(*BAND_GHZ, color="tab:green", alpha=0.12, linewidth=0)
+        axes.grid(True, linewidth=0.4)
+
+    for code in SPARAM_CODES:
+        columns = data[code]
+        colour = CODE_COLOURS[code]
+        top.plot(columns["frequency"], columns["s11db"], color=colour, linewidth=1.1,
+                 label=f"code {code}")
+        bottom.plot(columns["frequency"], columns["kr"], color=colour, linewidth=1.1,
+                    label=f"code {code}")
+
+    top.hlines(S11_LIMIT_DB, *BAND_GHZ, colors=LIMIT_COLOUR, linewidth=1.6,
+               label=f"limit {S11_LIMIT_DB:g} dB, {BAND_GHZ[0]}-{BAND_GHZ[1]} GHz")
+    top.set_ylabel("S11 (dB)")
+    top.legend(fontsize=7.5, loc="lower right")
+
+    # K spans five decades. The axis is symmetric-log, so a K below zero still shows.
+    bottom.axhline(K_LIMIT, color=LIMIT_COLOUR, linewidth=1.2, label="K = 1")
+    bottom.set_yscale("symlog", linthresh=1.0, linscale=0.5)
+    lowest = min(float(np.min(data[code]["kr"])) for code in SPARAM_CODES)
+    highest = max(float(np.max(data[code]["kr"])) for code in SPARAM_CODES)
+    bottom.set_ylim(min(0.0, 2 * lowest), 2 * highest)
+    bottom.set_ylabel("Rollett K")
+    bottom.set_xlabel("Frequency (GHz)")
+    span = data[SPARAM_CODES[0]]["frequency"]
+    bottom.set_xlim(span[0], span[-1])
+    bottom.legend(fontsize=7.5, loc="upper right")
+    save(figure, run, f"tt, {source}", out / "sparam.png")
+
+
+# ------------------------------------------------------------------------------------------
+# AM/AM and AM/PM
+# ------------------------------------------------------------------------------------------
+def plot_am_am_pm(sweep, models, op1db, source, run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+
+    for code in MODEL_CODES:
+        model = models[code]
+        points = sweep.codes[code]
+        colour = CODE_COLOURS[code]
+        phase = np.unwrap(points.phase_deg, period=360.0)
+        phase = phase - phase[0]
+        grid = np.linspace(model.bottom_dbm, model.top_dbm, 400)
+
+        top.plot(points.pin_dbm, points.pout_dbm - points.pin_dbm, "o", markersize=3.5,
+                 color=colour, label=f"code {code}, sweep")
+        top.plot(grid, model.gain_db(grid), color=colour, linewidth=1.0,
+                 label=f"code {code}, model")
+        bottom.plot(points.pin_dbm, phase, "o", markersize=3.5, color=colour)
+        bottom.plot(grid, model.phase_deg(grid), color=colour, linewidth=1.0)
+
+        # 1 dB compression point
+        if op1db[code] is not None:
+            pin = compression_input(model, op1db[code])
+            top.plot(pin, op1db[code] - pin, "v", markersize=7, color=colour,
+                     markerfacecolor="none")
+            top.annotate(f"OP1dB {op1db[code]:.1f} dBm", (pin, op1db[code] - pin),
+                         xytext=(4, 6), textcoords="offset points", fontsize=7,
+                         color=colour)
+            bottom.plot(pin, model.phase_deg(pin), "v", markersize=7, color=colour,
+                        markerfacecolor="none")
+
+    # Held-out point, phase against its own code's lowest level
+    held = sweep.holdout
+    first = sweep.codes[held.code].phase_deg[0]
+    held_phase = (held.phase_deg - first + 180.0) % 360.0 - 180.0
+    top.plot(held.pin_dbm, held.pout_dbm - held.pin_dbm, "s", markersize=7,
+             markerfacecolor="none", color="black", label=f"held out, code {held.code}")
+    bottom.plot(held.pin_dbm, held_phase, "s", markersize=7, markerfacecolor="none",
+                color="black")
+
+    top.set_ylabel("AM/AM: gain (dB)")
+    top.grid(True, linewidth=0.4)
+    top.legend(fontsize=7, loc="lower left", ncol=2)
+    bottom.set_ylabel("AM/PM: phase (deg)")
+    bottom.set_xlabel("Input power (dBm)")
+    bottom.grid(True, linewidth=0.4)
+    save(figure, run, f"model on the {sweep.corner} sweep ({source})", out / "am_am_pm.png")
+
+
+# ------------------------------------------------------------------------------------------
+# Output spectrum at the ACLR1 point
+# ------------------------------------------------------------------------------------------
+def plot_spectrum(spectra, op1db, corner, source, run, out):
+    target, (frequency, psd), (clean_frequency, clean_psd), (lower, upper) = spectra
+    output_dbm = decibel_milliwatt(psd)
+    clean_dbm = decibel_milliwatt(clean_psd)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for centre, name in ((-ADJACENT_HZ, f"ACLR1\n{lower:.1f} dBc"), (0.0, "main\nchannel"),
+                         (ADJACENT_HZ, f"ACLR1\n{upper:.1f} dBc")):
+        low, high = (centre - CHANNEL_HZ / 2) / 1e3, (centre + CHANNEL_HZ / 2) / 1e3
+        axes.axvspan(low, high, color="tab:green" if centre == 0 else "tab:orange",
+                     alpha=0.12, linewidth=0)
+        axes.text(centre / 1e3, 0.97, name, transform=axes.get_xaxis_transform(),
+                  ha="center", va="top", fontsize=7.5)
+
+    axes.plot(clean_frequency / 1e3, clean_dbm, color="tab:gray", linewidth=0.9,
+              label="test signal, undistorted")
+    axes.plot(frequency / 1e3, output_dbm, color=CODE_COLOURS[SPECTRUM_CODE], linewidth=1.0,
+              label=f"code {SPECTRUM_CODE} output, {target:.2f} dBm\n"
+                    f"(OP1dB {op1db:.2f} dBm less {ACLR_BACKOFF_DB:g} dB)")
+
+    axes.set_xlabel("Offset from the carrier (kHz)")
+    axes.set_ylabel("PSD (dBm/Hz)")
+    axes.set_xlim(frequency[0] / 1e3, frequency[-1] / 1e3)
+    axes.set_ylim(min(np.min(clean_dbm), np.min(output_dbm)) - 5, np.max(output_dbm) + 18)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, loc="upper left")
+    save(figure, run, f"model on the {corner} sweep ({source})", out / "spectrum.png")
+
+
+# ------------------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------------------
+def main():
+    arguments = parse_arguments()
+    folder, run, out = arguments.folder, arguments.run, arguments.out
+
+    # Every input is read and checked before the first PNG is written, so a failed run
+    # never leaves a mix of old and new plots in the documents.
+    try:
+        if not folder.is_dir():
+            raise PlotError(f"{folder}: no run folder")
+        if not out.is_dir():
+            raise PlotError(f"{out}: no output folder")
+
+        corners = run_corners(folder)
+        gains = {corner: read_steps(bench_folder(folder, "steps", corner))
+                 for corner in corners}
+        steps_source = netlist_note(bench_folder(folder, "steps", REFERENCE))
+
+        sparam_path = bench_folder(folder, "sparam", REFERENCE)
+        sparam = {code: read_sparam(sparam_path, code) for code in SPARAM_CODES}
+        sparam_source = netlist_note(sparam_path)
+
+        model_path = bench_folder(folder, "model", REFERENCE)
+        sweep, models, op1db = read_model(model_path)
+        model_source = netlist_note(model_path)
+        spectra = aclr_spectra(models[SPECTRUM_CODE], op1db[SPECTRUM_CODE],
+                               read_figures(model_path), model_path / "command.log")
+    except (PlotError, SweepError) as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 2
+
+    plot_gain_codes(gains, corners, steps_source, run, out)
+    plot_sparam(sparam, sparam_source, run, out)
+    plot_am_am_pm(sweep, models, op1db, model_source, run, out)
+    plot_spectrum(spectra, op1db[SPECTRUM_CODE], sweep.corner, model_source, run, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -409,3 +409,121 @@ signoff/erdix_array.toml erdix_array` on 2026-12-20.
 The 188 fF across the coupling capacitors (5.4-6.0 fF a capacitor) equals the MIM model's
 perimeter term, so the extraction may count that fringe twice. It raises k by about 0.5 % and
 the gain by about 0.05 dB, and is left as extracted.
+
+## 9. Model
+
+### 9.1 Transistor sweeps
+
+The command bench `model` (`benches/model.py`) simulates the whole driver through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the array is the extracted one and the other three
+blocks are schematic, as in every other bench. At each corner it runs the ngspice decks below
+one after another, one thread each, every deck in its own folder of the run folder, and fails
+when a run fails, leaves a figure out or falls back to a transient operating point.
+
+| Run | Deck | Contents |
+|---|---|---|
+| small | `model_small.sp` | operating point, `.ac` and `.noise` at 1.9 GHz, code 16 then code 8 |
+| coarse16, coarse8 | `model_stair.sp` | staircase at D - 4 to D + 16 dB in 4 dB levels, 4 periods to settle and 4 to measure |
+| sweep16, sweep8 | `model_stair.sp` | D - 20 to D - 12 dB in 2 dB levels, then D - 10 dB up to the top in 1 dB levels, without D - 6 dB; 6 periods to settle and 10 to measure |
+| holdout16 | `model_stair.sp` | D - 6 dB alone, a 10-period ramp, 50 periods to settle and 20 to measure |
+
+D(N) = 4 - G(N) dBm is the compression row's drive, with G(N) the `.ac` gain of code N between
+the 50 ohm source and load. The staircase is a 1.9 GHz sine whose amplitude follows a PWL
+envelope, one period of ramp between levels, from a behavioural source behind 50 ohm. The
+transient runs on a T/32 grid. The fundamental of the source and of the output is taken by a
+DFT over whole periods of each window. Because ngspice's own time points fall between those of
+the grid, `linearize` scales a 1.9 GHz sine by up to cos(pi/32), 0.04 dB, at the source and at
+the output alike, so the output is corrected by the source's known amplitude. The bench checks
+each window's two halves against each other and prints the largest difference as
+settle_drift_db (0.002-0.008 dB in run M1).
+
+The top of each code's sweep comes from its coarse pass: the model, fitted to the coarse points,
+finds the drive at which the test signal's average output is 3 dB below the 1 dB point, and the
+top is the whole dB at least 2 dB above the signal's highest peak there (D + 11 to D + 12 dB for
+code 16 in run M1). The D - 6 dB point is left out of the sweep and simulated on its own, so
+the agreement row compares the model with a transistor result that it was not fitted to.
+
+The output noise density is the `.noise` spectrum at v(out) at 1.9 GHz with the 50 ohm source
+and a noiseless load, as power into the 50 ohm load. The sparse solver is used in that deck,
+because KLU breaks `.noise` in this ngspice. The termination's own resistor carries 26 % of
+the noise power at tt and the source resistor 25 %, so the poly resistors' noise is present.
+ngspice has no periodic noise analysis, so this is the small-signal noise at the operating
+point, an estimate that ignores noise folded by the large signal.
+
+The sweep file `sweep.csv`, in the run folder, is the model's only input. Its columns are
+listed below. Rows of code 16 come first, then those of code 8, then the held-out row.
+
+| Column | Contents |
+|---|---|
+| corner | the corner's name |
+| code | 16 or 8 |
+| point | sweep, or holdout for the D - 6 dB run |
+| level_db | the level above D(N) |
+| pin_dbm | available input power |
+| pout_dbm | fundamental power into the 50 ohm load |
+| phase_deg | phase of the output's fundamental against the source's |
+| gain_db | G(N) from `.ac` |
+| noise_dbm_hz | output noise density at 1.9 GHz |
+
+`model/sweep.py` reads it and stops with a message on a file that is truncated (no final
+newline, a short row, a missing code or held-out row), garbled (a field that is not a number,
+an unknown code or point, an input power that does not match its level), has a missing level or
+a level column that does not rise.
+
+### 9.2 Equations
+
+The model is complex baseband and memoryless. With the envelope x scaled so that |x|^2 is the
+available input power,
+
+    y = A(|x|) exp(j P(|x|)) x / |x| + n
+
+The gain 20log10(A) in dB and the phase P in degrees are least-squares cubic splines of the
+input power in dBm, with knots about 3 dB apart (`model/fit.py`), fitted to one code's sweep.
+The phase is taken relative to the lowest level. Below the lowest level the gain and phase of
+that level hold, and above the top level the model is not defined. The noise n is complex white
+Gaussian noise of power N fs, with N the output noise density and fs the sample rate, from a
+seeded generator.
+
+The output 1 dB compression point op1db is read from the sweep points: the output power where
+the gain has fallen 1 dB below that of the lowest level, interpolated between the two points
+that bracket it. The compression row's drive D is only about 0.2 dB into compression at tt.
+
+### 9.3 Test signal
+
+The test signal is the NB-IoT 12-tone uplink: 12 subcarriers at 15 kHz, QPSK, DFT-spread
+(SC-FDMA), with the normal cyclic prefix at 1.92 MHz (128-point IFFT), centred on the carrier.
+It is 1000 slots (0.5 s) long from a fixed seed and is shaped by a linear-phase Kaiser low-pass
+filter (pass edge 90 kHz, stop edge 110 kHz, 90 dB), applied circularly. Its own ACLR1 is
+-106.5 dBc, and its PAPR at the 0.01 % point is 6.58 dB, against the 6.2 dB estimated for this
+profile in the reference thesis on a single-stage CMOS PA for NB-IoT (section 4.4, Table 4).
+Between seeds, ACLR1 of a distorted copy moves by about 0.05 dB.
+
+### 9.4 Figures
+
+ACLR1 is taken from a Welch PSD (Blackman-Harris window, 2048-sample segments, half overlap) as
+the power in the 180 kHz channel centred 200 kHz from the carrier over that in the 180 kHz main
+channel, the worse of the two sides. EVM demodulates the output and the undistorted input in
+the same way (cyclic prefix removed, FFT, the 12 subcarriers, 12-point IDFT), fits one complex
+gain by least squares, and gives the RMS error over the RMS of the reference, so the shaping
+filter alone gives 0 %. The drive for a target average output is found by a root search on the
+model without noise. The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| aclr1_dbc | code 16, average output op1db_dbm - 6 dB |
+| aclr1_8cells_dbc | code 8, average output op1db_8cells_dbm - 6 dB |
+| evm_pct | code 16, average output op1db_dbm - 3 dB, with the output noise |
+| agreement_db | \|model - transistor\| output power at the held-out D - 6 dB |
+| op1db_dbm, op1db_8cells_dbm | output 1 dB compression point of code 16 and code 8 |
+| signal_aclr_dbc, signal_papr_db | the undistorted signal's own ACLR1 and its PAPR |
+| fit_residual_db, fit_residual_deg | largest AM/AM and AM/PM fit residuals of both codes |
+| aclr1_peak_dbm, aclr1_peak_8cells_dbm | available input at the envelope's peak at each ACLR1 drive |
+| offgate_peak_8cells_v | peak of an off unit's gate at code 8, in the first sweep level at or above that peak |
+| noise_dbm_hz, noise_term_pct | output noise density at code 16, and the termination's share of it |
+| sweep_top_db, sweep_top_8cells_db | top of each code's sweep above D |
+| settle_drift_db, sweep_cpu_min | largest drift within a window, and the CPU time of the bench's ngspice runs |
+
+When the envelope at an operating point reaches above the sweep's top, the figure that needs
+it is not printed and the bench prints the reason. The bench fails only when aclr1_dbc or
+agreement_db is missing. `python3 -m model.figures SWEEP.csv` gives the same figures from any
+sweep file.
