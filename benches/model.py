@@ -34,13 +34,13 @@ HOLDOUT_LEVEL  = -6
 # periods
 FIRST_SETTLE   = 10                          # first level, from the operating point
 RAMP           = 1                           # between levels
-SETTLE         = 6
-WINDOW         = 10
-COARSE_SETTLE  = 4
-COARSE_WINDOW  = 4
+SETTLE         = 4
+WINDOW         = 6
+COARSE_SETTLE  = 3
+COARSE_WINDOW  = 3
 HOLDOUT_RAMP   = 10
-HOLDOUT_SETTLE = 50
-HOLDOUT_WINDOW = 20
+HOLDOUT_SETTLE = 40
+HOLDOUT_WINDOW = 10
 
 # An off unit at code 8, whose gate the pull-down holds while Cc couples the drive onto it
 OFF_GATE       = ("xdut.xarr.xu8_xa_g", "xdut.xarr.xu8.xa.g")

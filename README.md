@@ -46,18 +46,24 @@ The sources are listed below.
 | `layout/plot_core.py` | `doc/erdix_array.png` from the drawn core |
 | `benches/fixture/` | the board around the IP (`pa_load.spice`) and the enable sources |
 | `benches/*.sp` | steps, sparam, compression, idle, array_gm (ngspice decks) |
+| `benches/model.py` | model bench: transistor sweeps of codes 16 and 8 (`model_small.sp`, `model_stair.sp`), then the model |
+| `model/` | Python model: sweep file, AM/AM and AM/PM fit, NB-IoT test signal, ACLR1 and EVM |
+| `tests/` | pytest cases of the model, with the project's own inputs in `tests/cases/` |
 | `signoff/erdix.toml` | sign-off of the whole driver at every corner, with the locked limits |
 | `signoff/erdix_array.toml` | sign-off of the drawn core: DRC, LVS, extraction, its own row |
 | `crossings/erdix.toml` | the corner crossings, run by `make crossings` outside CI |
+| `doc/plots.py` | the datasheet's plots from a sign-off run |
 
 ## 2. Results
 
-The table below gives every transistor row of the specification from run S3: `make test` on
-2026-12-20, which runs `signoff run` on both configurations, whole. The array `erdix_array` is
+The table below gives every row of the specification. The rows of `signoff/erdix.toml` come
+from run M1, `signoff run signoff/erdix.toml` on 2026-12-20, and those of
+`signoff/erdix_array.toml` from run S3, `make test` of the same day. The array `erdix_array` is
 simulated from its extraction (Magic, capacitance only); the termination and both bias blocks
 stay schematic. signoff prints the rows of `signoff/erdix.toml` as "met on the schematic"
 because three of its four blocks are schematic. Mismatch is 30 fixed-seed samples at each of
-the five locked corners.
+the five locked corners. The model rows come from the Python model, fitted at each corner to
+transistor sweeps of the same run.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
@@ -75,7 +81,11 @@ the five locked corners.
 | Bias loop settling after a kick | <= 300 ns | 121 ns | 143 ns (ss_hot) |
 | Array transconductance, rfin to rfout, code 16 | >= 85 mS | 89.9 mS | 85.7 mS (ff_hot) |
 | Core area (reported) | none | 23,714 um2 (153.1 x 154.9 um) | |
-| ACLR1, model agreement (model rows) | | not built | on `signoff/pending` |
+| ACLR1, code 16, 6 dB below the 1 dB point (model) | <= -33 dBc | -44.3 dBc | -42.9 dBc (ss_cold) |
+| Model agreement at 6 dB below the compression drive | <= 0.5 dB | 0.001 dB | 0.002 dB (ss_cold) |
+| EVM, 3 dB below the 1 dB point, with noise (model, stretch) | <= 3.4 % | 2.85 % | 2.94 % (tt_hot_lowres) |
+| ACLR1, code 8 (model, stretch) | <= -33 dBc | -43.1 dBc | -42.6 dBc (ss_cold) |
+| Output 1 dB compression point, code 16 (reported) | none | +9.14 dBm | +7.21 dBm (ss_cold) |
 
 Every transistor row is also met at the project corner tt_hot_lowres (tt devices, low res/cap,
 110 C, 1.62 V). The cascode's peak drain-source voltage exceeds 1.8 V at the fast and typical
@@ -92,18 +102,23 @@ off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into `build/layout/` (GDS and .mag) |
-| `make sim` | every bench at the typical corner on the drawn core, then the table of results |
-| `make test` | what CI runs: the layout, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
+| `make sim` | every bench, the model included, at the typical corner on the drawn core, then the table of results |
+| `make pytest` | the model's tests |
+| `make test` | what CI runs: the model's tests, the layout, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`; fails on a failed test or on SIGNOFF FAIL or ERROR |
+| `make plots RUN=... NAME=...` | the datasheet's plots from a finished sign-off run |
 | `make crossings` | the four benches at every crossing of the ranges (outside CI) |
 
 While designing: `signoff sim signoff/erdix.toml BENCH --corner tt --samples 0`.
 `.ci/run` installs the Python packages of `requirements.txt`, checks the tools and calls
-`make test`, timed. Run S3 took 11 min 56 s of wall time and 69.7 CPU-minutes on 8 cores, so a
-2-core machine needs about 35 minutes. `make crossings` is not part of CI.
+`make test`, timed. Run M1, `signoff/erdix.toml` alone and before the fault mirror_slip, took
+14 min 15 s of wall time and 84 CPU-minutes on 8 cores. The model bench's ngspice runs take 3.2 CPU-minutes
+at tt on an idle machine and 5.9 CPU-minutes with the machine loaded by other runs (run M2,
+figure sweep_cpu_min), and the bench reruns at every corner for the fault mirror_slip. `make crossings` is not part of CI.
 
 ## 4. Documents
 
-- `doc/design.md`: the design, block by block, and the testbenches.
+- `doc/datasheet.md`: the datasheet, every figure marked model, schematic or extracted.
+- `doc/design.md`: the design, block by block, the testbenches and the model.
 - `doc/design_review.rst`: the review table, each case with the run that covers it.
 - `doc/crossings.md`: the corner crossings and their results.
 - `doc/failures.md`: each design failure met, with its cause and fix.

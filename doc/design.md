@@ -423,9 +423,9 @@ when a run fails, leaves a figure out or falls back to a transient operating poi
 | Run | Deck | Contents |
 |---|---|---|
 | small | `model_small.sp` | operating point, `.ac` and `.noise` at 1.9 GHz, code 16 then code 8 |
-| coarse16, coarse8 | `model_stair.sp` | staircase at D - 4 to D + 16 dB in 4 dB levels, 4 periods to settle and 4 to measure |
-| sweep16, sweep8 | `model_stair.sp` | D - 20 to D - 12 dB in 2 dB levels, then D - 10 dB up to the top in 1 dB levels, without D - 6 dB; 6 periods to settle and 10 to measure |
-| holdout16 | `model_stair.sp` | D - 6 dB alone, a 10-period ramp, 50 periods to settle and 20 to measure |
+| coarse16, coarse8 | `model_stair.sp` | staircase at D - 4 to D + 16 dB in 4 dB levels, 3 periods to settle and 3 to measure |
+| sweep16, sweep8 | `model_stair.sp` | D - 20 to D - 12 dB in 2 dB levels, then D - 10 dB up to the top in 1 dB levels, without D - 6 dB; 4 periods to settle and 6 to measure |
+| holdout16 | `model_stair.sp` | D - 6 dB alone, a 10-period ramp, 40 periods to settle and 10 to measure |
 
 D(N) = 4 - G(N) dBm is the compression row's drive, with G(N) the `.ac` gain of code N between
 the 50 ohm source and load. The staircase is a 1.9 GHz sine whose amplitude follows a PWL

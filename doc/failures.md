@@ -179,3 +179,55 @@ otherwise.
   whole 1476 ns window. With the fault, `signoff sim signoff/erdix.toml idle --samples 0` on a
   patched copy misses idle_restart, startup and bias_loop_settling at all six corners; without
   it every idle row is met.
+
+## 3. Model bench and its fault
+
+Figures of this section come from `signoff sim signoff/erdix.toml model --corner tt --samples 0`
+on 2026-12-20, with the array extracted, on the design or on a patched copy as each entry says.
+
+### 3.1 Decks run by hand gave 0.11 dB less gain
+
+- **Failure.** The first small-signal deck, run by hand with ngspice, gave 13.709 dB at code 16
+  and 15.75 mA, where the steps bench gives 13.822 dB and 16.31 mA.
+- **Cause.** The kit's models need ngspice's compatibility mode `ngbehavior=hsa`. signoff
+  supplies it in a `.spiceinit` through `SPICE_USERINIT_DIR`, and a hand run had none.
+- **Fix.** The bench's ngspice runs inherit signoff's environment, so they use the same
+  `.spiceinit`. Decks run by hand while working set `SPICE_USERINIT_DIR` to a run's `spice/`
+  folder.
+
+### 3.2 The staircase read the source 0.04 dB low
+
+- **Failure.** The first staircase read an available input of -13.864 dBm where -13.822 dBm was
+  set, and the bench stopped.
+- **Cause.** ngspice's own time points fall between those of the T/32 grid, and `linearize`
+  interpolates the 1.9 GHz sine onto the grid linearly. The source's fundamental came out
+  scaled by 0.9952, which is cos(pi/32). The interpolation acts alike at the source and at
+  the output.
+- **Fix.** The input power is the one set, and the output is corrected by the ratio of the
+  source's measured to its set amplitude. A source that reads more than 0.1 dB off still stops
+  the bench.
+
+### 3.3 Faults in erdix_casbias did not move ACLR1
+
+- **Failure.** Six slips in the cascode bias left aclr1_dbc between -41.7 and -43.9 dBc at tt
+  (limit -33 dBc, -44.3 dBc without a fault), so none of them could be the model's fault. They
+  are listed below.
+
+  | Slip in erdix_casbias | Gain (dB) | op1db (dBm) | aclr1 (dBc) |
+  |---|---|---|---|
+  | XMt w=4.2 for w=0.42 (vcas low) | 11.33 | 2.30 | -41.9 |
+  | XMc l=1.5 for l=0.15 (vcas high) | 14.25 | 9.65 | -43.9 |
+  | XMt l=1.8 for l=0.18 (vcas high) | 14.30 | 9.42 | -43.0 |
+  | XMt gate on vss (vcas near vdd) | 14.39 | 8.99 | -41.7 |
+  | XCd 4.8 x 4.8 for 48 x 48 (vcas not an RF ground) | 10.81 | 1.04 | -43.5 |
+  | XMc source on vss (no triode replica) | 9.90 | 2.93 | -42.1 |
+
+- **Cause.** ACLR1 is taken 6 dB below each corner's own 1 dB point, so it follows the shape of
+  the compression curve, not its level. A wrong vcas moves the 1 dB point by up to 8 dB, but
+  the stage still compresses by clipping, late and hard, because its current is fixed by the
+  replica and the CS runs in class A.
+- **Fix.** The fault mirror_slip goes into the bias, where it changes the shape: XM5 of
+  erdix_cgm drawn at a tenth of its width (w=28.8 for w=288). The core current falls to
+  3.2 mA, the array runs near class B, its gain expands by 2.9 dB before it compresses, and
+  aclr1_dbc reads -30.4 dBc at tt and -37.7 dBc at ff_hot. A sixth of the width (XM5 sized as
+  M3) gave -34.5 dBc at tt, -33.5 dBc at ss_cold and -35.0 dBc at ss_hot, which is not caught.
