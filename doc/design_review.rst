@@ -8,10 +8,9 @@ there with a concrete case is kept below with its fix and the run that covers it
 Results marked S1 come from ``signoff run signoff/erdix.toml`` of 2026-12-20 on the schematic
 with estimated wire loads. Results marked S3 come from ``make test`` of 2026-12-20, which runs
 ``signoff run`` on ``signoff/erdix.toml`` and ``signoff/erdix_array.toml`` with the array
-extracted from its layout (capacitance only) and the other blocks schematic. Results marked M1
-come from ``signoff run signoff/erdix.toml`` of 2026-12-20 with the model bench, and M2 from
-``signoff sim signoff/erdix.toml model --corner tt`` of the same day, both on the extracted
-array. The table lists each case in the order of the reviews, followed by two rows for the
+extracted from its layout (capacitance only) and the other blocks schematic. Results marked M3
+come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-20 with the model bench, on
+the extracted array. The table lists each case in the order of the reviews, followed by two rows for the
 drawn core and the crossings.
 
 .. list-table::
@@ -100,15 +99,15 @@ drawn core and the crossings.
      - Minor
      - Each code is swept about its own drive D(N): 2 dB levels from D - 20 dB, 1 dB levels
        from D - 10 dB, with the top set above the signal's peak (see T5).
-     - Model bench (M1): the 1 dB point is read between 1 dB levels at every corner, +7.21 to
-       +9.69 dBm for code 16 and +2.86 to +7.11 dBm for code 8.
+     - Model bench (M3): the 1 dB point is read between 1 dB levels at every corner, +7.26 to
+       +9.69 dBm for code 16 and +2.91 to +7.11 dBm for code 8.
    * - m4. Off gates at code 8. The 6 dB higher drive swings the off gates about 0.5 V at
        signal peaks, so off units conduct and AM/AM expands.
      - Minor
      - None in the circuit, because a stronger pull-down costs S11 at low codes. The model
        bench reports the off-gate peak at code 8 (offgate_peak_8cells_v).
-     - Model bench: an off gate peaks at 0.24 V at the code-8 ACLR1 point at tt (M2), and
-       stretch row aclr1_8cells reads -42.6 to -43.8 dBc at every corner (M1).
+     - Model bench (M3): an off gate peaks at 0.18-0.29 V at the code-8 ACLR1 point, and
+       stretch row aclr1_8cells reads -42.6 to -43.8 dBc at every corner.
    * - H1. Headroom hot with low Rb at 1.62 V. The budget covered ss_cold only, and no corner
        joined low Rb, 110 C and 1.62 V, where the constant-gm current and the CS overdrive
        rise.
@@ -144,7 +143,12 @@ drawn core and the crossings.
        ``make layout``. Circuit faults go into blocks that stay schematic.
      - Fault half_open, a patch to ``layout/erdix_array.tcl`` that leaves unit 7's half b off
        rfout, rebuilt by ``make layout``: row step_error reads 0.59-0.62 dB at all six corners
-       (limit 0.5 dB), caught in the faults check (S3).
+       (limit 0.5 dB), caught in the faults check (S3). The model's circuit fault
+       mirror_slip is a patch to erdix_cgm, which stays schematic: aclr1 reads -29.9 to
+       -32.3 dBc at tt, ss_cold, ss_hot and ff_cold (limit -33 dBc) in its run of F2,
+       ``signoff run signoff/erdix.toml --only faults`` of 2026-12-20, stopped once that run
+       had ended. Six slips in erdix_casbias were not caught and are recorded in
+       ``doc/failures.md``, section 3.3.
    * - T3. Crossings in signoff/. CI runs every configuration there whole, so 18 crossing
        corners beside the 6 of the sign-off exceed 400 core-minutes and end in SIGNOFF FAIL by
        design.
@@ -158,8 +162,8 @@ drawn core and the crossings.
      - Serious
      - The output 1 dB point of that corner and code, read from the sweep and printed as
        op1db_dbm and op1db_8cells_dbm. ACLR1 is taken at 6 dB and EVM at 3 dB below it.
-     - Model bench (M1): op1db_dbm +9.14 dBm at tt against +3.83 dBm at the compression drive;
-       aclr1 -42.9 to -45.3 dBc and evm 2.43-2.94 % at every corner.
+     - Model bench (M3): op1db_dbm +9.12 dBm at tt against +3.83 dBm at the compression drive;
+       aclr1 -42.9 to -45.3 dBc and evm 2.44-2.94 % at every corner.
    * - T5. Sweep top below the signal's peaks. With a PAPR of 9.7 dB the envelope reaches
        about D + 11 dB at tt, above a fixed D + 8 dB top, and the bench's exit voids the
        binding rows too.
@@ -167,7 +171,7 @@ drawn core and the crossings.
      - A coarse first pass sets the top 2 dB above the peak at the EVM level, the test signal
        is the NB-IoT SC-FDMA uplink (PAPR about 6 dB), and a range miss voids only its own
        figure.
-     - Model bench (M1): signal_papr_db 6.58 dB, sweep tops D + 11 to D + 12 dB for code 16
+     - Model bench (M3): signal_papr_db 6.58 dB, sweep tops D + 11 to D + 12 dB for code 16
        and D + 7 to D + 10 dB for code 8; every figure printed at every corner. A sweep file
        whose top is too low leaves evm_pct out with its reason (pytest case
        ``sweep_low_top.csv``).

@@ -57,7 +57,7 @@ The sources are listed below.
 ## 2. Results
 
 The table below gives every row of the specification. The rows of `signoff/erdix.toml` come
-from run M1, `signoff run signoff/erdix.toml` on 2026-12-20, and those of
+from run M3, `signoff run signoff/erdix.toml --only spec` on 2026-12-20, and those of
 `signoff/erdix_array.toml` from run S3, `make test` of the same day. The array `erdix_array` is
 simulated from its extraction (Magic, capacitance only); the termination and both bias blocks
 stay schematic. signoff prints the rows of `signoff/erdix.toml` as "met on the schematic"
@@ -81,11 +81,11 @@ transistor sweeps of the same run.
 | Bias loop settling after a kick | <= 300 ns | 121 ns | 143 ns (ss_hot) |
 | Array transconductance, rfin to rfout, code 16 | >= 85 mS | 89.9 mS | 85.7 mS (ff_hot) |
 | Core area (reported) | none | 23,714 um2 (153.1 x 154.9 um) | |
-| ACLR1, code 16, 6 dB below the 1 dB point (model) | <= -33 dBc | -44.3 dBc | -42.9 dBc (ss_cold) |
-| Model agreement at 6 dB below the compression drive | <= 0.5 dB | 0.001 dB | 0.002 dB (ss_cold) |
-| EVM, 3 dB below the 1 dB point, with noise (model, stretch) | <= 3.4 % | 2.85 % | 2.94 % (tt_hot_lowres) |
+| ACLR1, code 16, 6 dB below the 1 dB point (model) | <= -33 dBc | -44.2 dBc | -42.9 dBc (ss_cold) |
+| Model agreement at 6 dB below the compression drive | <= 0.5 dB | 0.002 dB | 0.002 dB (ss_cold) |
+| EVM, 3 dB below the 1 dB point, with noise (model, stretch) | <= 3.4 % | 2.84 % | 2.94 % (tt_hot_lowres) |
 | ACLR1, code 8 (model, stretch) | <= -33 dBc | -43.1 dBc | -42.6 dBc (ss_cold) |
-| Output 1 dB compression point, code 16 (reported) | none | +9.14 dBm | +7.21 dBm (ss_cold) |
+| Output 1 dB compression point, code 16 (reported) | none | +9.12 dBm | +7.26 dBm (ss_cold) |
 
 Every transistor row is also met at the project corner tt_hot_lowres (tt devices, low res/cap,
 110 C, 1.62 V). The cascode's peak drain-source voltage exceeds 1.8 V at the fast and typical
@@ -110,10 +110,10 @@ off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason
 
 While designing: `signoff sim signoff/erdix.toml BENCH --corner tt --samples 0`.
 `.ci/run` installs the Python packages of `requirements.txt`, checks the tools and calls
-`make test`, timed. Run M1, `signoff/erdix.toml` alone and before the fault mirror_slip, took
-14 min 15 s of wall time and 84 CPU-minutes on 8 cores. The model bench's ngspice runs take 3.2 CPU-minutes
-at tt on an idle machine and 5.9 CPU-minutes with the machine loaded by other runs (run M2,
-figure sweep_cpu_min), and the bench reruns at every corner for the fault mirror_slip. `make crossings` is not part of CI.
+`make test`, timed. Run M3, the rows of `signoff/erdix.toml` without the faults check, took
+8 min 2 s of wall time and 59 CPU-minutes on 8 cores. The model bench's ngspice runs take
+2.9-3.1 CPU-minutes a corner in that run (figure sweep_cpu_min), and the faults check runs the
+bench at every corner twice more, without and with the fault mirror_slip. `make crossings` is not part of CI.
 
 ## 4. Documents
 

@@ -34,7 +34,7 @@ fitted to extracted-array sweeps at the same corner).
 | Gain steps | 16, monotonic, each within 0.08 dB of 20log10(N/(N-1)) for N = 4..16 | extracted |
 | Output power at the compression drive (4 dBm - gain) | +3.8 dBm | extracted |
 | Output 1 dB compression point, code 16 | +9.1 dBm | model (from the sweep) |
-| ACLR1, 12-tone NB-IoT uplink, 6 dB below the 1 dB point | -44.3 dBc | model |
+| ACLR1, 12-tone NB-IoT uplink, 6 dB below the 1 dB point | -44.2 dBc | model |
 | EVM, 3 dB below the 1 dB point | 2.8 % | model |
 | S11, 1.7-2.1 GHz, worst code | -11.6 dB | extracted |
 | Supply power, no drive | 29.9 mW | extracted |
@@ -103,8 +103,7 @@ signoff labels these rows "on the schematic" because three of the four blocks ar
 
 | Run | Command | Date |
 |---|---|---|
-| M1 | `signoff run signoff/erdix.toml`, whole, at commit c2dfa0a | 2026-12-20 |
-| M2 | `signoff sim signoff/erdix.toml model --corner tt`, at commit 0d50cf9 | 2026-12-20 |
+| M3 | `signoff run signoff/erdix.toml --only spec`, at commit ae68eb4 | 2026-12-20 |
 | S3 | `make test` (both configurations, whole), for the array's own configuration | 2026-12-20 |
 | X2 | `make crossings`, 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`) | 2026-12-20 |
 
@@ -112,7 +111,7 @@ signoff labels these rows "on the schematic" because three of the four blocks ar
 
 Gain is |S21|^2 at 1.9 GHz between the 50 ohm source and load. The table gives it for codes
 16, 8, 4 and 1 at each corner, with the smallest step and the largest step error
-|G(N) - G(N-1) - 20log10(N/(N-1))| over N = 4..16 (run M1, extracted).
+|G(N) - G(N-1) - 20log10(N/(N-1))| over N = 4..16 (run M3, extracted).
 
 | Corner | Code 16 (dB) | Code 8 (dB) | Code 4 (dB) | Code 1 (dB) | Smallest step (dB) | Largest step error (dB) |
 |---|---|---|---|---|---|---|
@@ -124,7 +123,7 @@ Gain is |S21|^2 at 1.9 GHz between the 50 ohm source and load. The table gives i
 | tt_hot_lowres | 13.21 | 7.95 | 2.30 | -9.48 | 0.468 | 0.098 |
 | Limit | >= 10 | | | | >= 0 | <= 0.5 |
 
-Over 30 fixed-seed mismatch samples at each of the five locked corners (150 in all, run M1),
+Over 30 fixed-seed mismatch samples at each of the five locked corners (150 in all, run M3),
 the smallest step is 0.439 dB and the largest step error 0.161 dB, untrimmed. Code 1 lies 0.8
 to 1.8 dB above 20log10(1/16) from code 16. The step rows start at N = 4 and do not cover
 codes 1 to 3.
@@ -134,7 +133,7 @@ codes 1 to 3.
 ### 4.3 Input match and stability
 
 The table gives the worst S11 over 1.7-2.1 GHz and the worst Rollett K and |delta| over
-0.1-6 GHz, each over all 16 codes (run M1, extracted). Code 16 is the worst code at every
+0.1-6 GHz, each over all 16 codes (run M3, extracted). Code 16 is the worst code at every
 corner.
 
 | Corner | S11 (dB) | K | \|delta\| |
@@ -154,7 +153,7 @@ corner.
 The compression row drives a 1.9 GHz tone at an available power of 4 dBm minus that corner's
 small-signal gain, at code 16. The table gives the output power there, the cascode's RMS
 drain-gate stress sqrt(v^2/2 + (vdd - vcas)^2) (or the waveform RMS, if larger), its peak
-drain-source voltage, and the DC core current into rfout (run M1, extracted).
+drain-source voltage, and the DC core current into rfout (run M3, extracted).
 
 | Corner | Drive (dBm) | Output (dBm) | Stress (V) | Peak Vds (V) | Core current (mA) |
 |---|---|---|---|---|---|
@@ -166,11 +165,11 @@ drain-source voltage, and the DC core current into rfout (run M1, extracted).
 | tt_hot_lowres | -9.21 | +3.80 | 0.57 | 1.69 | 24.3 |
 | Limit | | >= +3 | <= 1.8 | | |
 
-At ff_hot with vdd at 1.62 V the output is +3.76 dBm (run M1). Supply power with all segments
+At ff_hot with vdd at 1.62 V the output is +3.76 dBm (run M3). Supply power with all segments
 on and no drive is 29.9 mW at tt (limit 42 mW). After a VDD ramp of 10 ns or 10 us, and after
 the beta multiplier is held at zero current and released, the bias starts at every corner
 (lowest core current 11.5 mA at ss_cold, limit 9.5 mA), and it settles from a current kick in
-105-143 ns (limit 300 ns, run M1).
+105-143 ns (limit 300 ns, run M3).
 
 ### 4.5 Linearity (model)
 
@@ -181,27 +180,27 @@ QPSK, DFT-spread, pulse-shaped so that its own ACLR1 is -106.5 dBc. Its PAPR at 
 point is 6.58 dB. ACLR1 is the power in the 180 kHz channel 200 kHz from the carrier over that
 in the 180 kHz main channel, the worse side. Each operating point is set by the average
 output relative to that corner's own output 1 dB compression point. The table gives the
-figures of run M1 (model, on extracted-array sweeps).
+figures of run M3 (model, on extracted-array sweeps).
 
 | Corner | OP1dB code 16 (dBm) | OP1dB code 8 (dBm) | ACLR1 code 16 (dBc) | ACLR1 code 8 (dBc) | EVM (%) | Agreement (dB) |
 |---|---|---|---|---|---|---|
-| tt | +9.14 | +5.59 | -44.3 | -43.1 | 2.85 | 0.001 |
-| ss_cold | +7.21 | +2.86 | -42.9 | -42.6 | 2.43 | 0.002 |
-| ss_hot | +7.73 | +4.49 | -44.5 | -42.9 | 2.88 | 0.002 |
-| ff_cold | +9.64 | +6.41 | -43.5 | -43.0 | 2.55 | 0.000 |
+| tt | +9.12 | +5.56 | -44.2 | -43.1 | 2.84 | 0.002 |
+| ss_cold | +7.26 | +2.91 | -42.9 | -42.6 | 2.44 | 0.002 |
+| ss_hot | +7.74 | +4.50 | -44.5 | -42.9 | 2.88 | 0.002 |
+| ff_cold | +9.63 | +6.39 | -43.5 | -43.0 | 2.55 | 0.000 |
 | ff_hot | +9.69 | +7.11 | -44.5 | -43.5 | 2.81 | 0.001 |
-| tt_hot_lowres | +7.71 | +5.73 | -45.3 | -43.8 | 2.94 | 0.002 |
+| tt_hot_lowres | +7.71 | +5.72 | -45.3 | -43.8 | 2.94 | 0.002 |
 | Limit | | | <= -33 | <= -33 (stretch) | <= 3.4 (stretch) | <= 0.5 |
 
 ACLR1 is taken at an average output 6 dB below the 1 dB point, and EVM at 3 dB below it with
 the output noise added. Agreement is the difference between the model and a transistor run at
 an available input 6 dB below the compression drive, a point left out of the fit. The largest
-fit residual is 0.016 dB in AM/AM and 0.085 degree in AM/PM. At tt, code 16 reaches the 1 dB
+fit residual is 0.016 dB in AM/AM and 0.087 degree in AM/PM. At tt, code 16 reaches the 1 dB
 point with 0.7 degree of AM/PM.
 
 At code 8 the off segments' gates are held by a weak pull-down while their coupling capacitors
-carry the drive. At the envelope's peak of the code-8 ACLR1 point, an off gate reaches 0.24 V
-at tt (run M2), below the threshold, so the off segments stay off.
+carry the drive. At the envelope's peak of the code-8 ACLR1 point, an off gate reaches 0.18-0.29 V
+over the corners (0.24 V at tt, run M3), well below the threshold voltage.
 
 ![AM/AM and AM/PM at tt](am_am_pm.png)
 
@@ -210,7 +209,7 @@ at tt (run M2), below the threshold, so the off segments stay off.
 ### 4.6 Output noise (estimate)
 
 The output noise density at 1.9 GHz and code 16 is given below, into the 50 ohm load with a
-50 ohm source (run M1). It comes from `.noise` at the operating point without drive, because
+50 ohm source (run M3). It comes from `.noise` at the operating point without drive, because
 ngspice has no periodic noise analysis. It is therefore an estimate that leaves out noise
 folded by the large signal. The termination's resistor carries 23-29 % of it and the source
 resistor about as much.
@@ -252,5 +251,5 @@ The items below are estimates or lie outside what was simulated.
 - There is no power-down mode, no ESD protection and no pad ring. A power-down mode with a
   defined wake-up and a second band near 900 MHz are later work.
 
-The plots of this datasheet are made by `doc/plots.py` from run M1 (`make plots RUN=... NAME=M1`),
+The plots of this datasheet are made by `doc/plots.py` from run M3 (`make plots RUN=... NAME=M3`),
 and each says so in its footer. The drawn core's picture is made by `layout/plot_core.py`.

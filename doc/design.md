@@ -435,12 +435,13 @@ DFT over whole periods of each window. Because ngspice's own time points fall be
 the grid, `linearize` scales a 1.9 GHz sine by up to cos(pi/32), 0.04 dB, at the source and at
 the output alike, so the output is corrected by the source's known amplitude. The bench checks
 each window's two halves against each other and prints the largest difference as
-settle_drift_db (0.002-0.008 dB in run M1).
+settle_drift_db (0.002-0.006 dB in run M3, `signoff run signoff/erdix.toml --only spec` of
+2026-12-20).
 
 The top of each code's sweep comes from its coarse pass: the model, fitted to the coarse points,
 finds the drive at which the test signal's average output is 3 dB below the 1 dB point, and the
 top is the whole dB at least 2 dB above the signal's highest peak there (D + 11 to D + 12 dB for
-code 16 in run M1). The D - 6 dB point is left out of the sweep and simulated on its own, so
+code 16 in run M3). The D - 6 dB point is left out of the sweep and simulated on its own, so
 the agreement row compares the model with a transistor result that it was not fitted to.
 
 The output noise density is the `.noise` spectrum at v(out) at 1.9 GHz with the 50 ohm source
