@@ -14,7 +14,7 @@ from model.sweep import read_sweep
 
 FIGURES = {"aclr1_dbc", "aclr1_8cells_dbc", "evm_pct", "agreement_db", "op1db_dbm",
            "op1db_8cells_dbm", "signal_aclr_dbc", "signal_papr_db", "fit_residual_db",
-           "fit_residual_deg"}
+           "fit_residual_deg", "aclr1_peak_dbm", "aclr1_peak_8cells_dbm"}
 
 
 def run_figures(path):
@@ -162,7 +162,7 @@ def test_command_line_prints_figures(cases):
     assert [line.split(" = ")[0] for line in lines] == [
         "aclr1_dbc", "aclr1_8cells_dbc", "evm_pct", "agreement_db", "op1db_dbm",
         "op1db_8cells_dbm", "signal_aclr_dbc", "signal_papr_db", "fit_residual_db",
-        "fit_residual_deg"]
+        "fit_residual_deg", "aclr1_peak_dbm", "aclr1_peak_8cells_dbm"]
     for line in lines:
         float(line.split(" = ")[1])
 
@@ -172,3 +172,13 @@ def test_command_line_reports_a_figure_out_of_range(cases):
     assert result.returncode == 0
     assert "model: evm_pct not printed: envelope peak" in result.stdout
     assert "aclr1_dbc = " in result.stdout
+
+
+def test_aclr_peak_is_the_drive_plus_the_signal_peak(good, signal):
+    figures, _ = compute(good)
+    power = np.abs(signal.samples) ** 2
+    peak_db = 10 * np.log10(np.max(power) / np.mean(power))
+    for code, suffix in ((16, ""), (8, "_8cells")):
+        model = PaModel.from_sweep(good.codes[code])
+        average = model.drive_for_output(signal.samples, figures[f"op1db{suffix}_dbm"] - 6.0)
+        assert figures[f"aclr1_peak{suffix}_dbm"] == pytest.approx(average + peak_db, abs=1e-3)
