@@ -85,7 +85,7 @@ crossings: layout
 # ------------------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------------------
-# From a finished sign-off run: make plots RUN=build/signoff/erdix NAME=M1
+# From a finished sign-off run: make plots RUN=build/signoff/erdix NAME=M3
 RUN  ?= build/signoff/erdix
 NAME ?= $(notdir $(RUN))
 plots:

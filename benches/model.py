@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # model.py  Erdix model bench: transistor sweeps, then the model
 # ------------------------------------------------------------------------------------------
+import functools
 import math
 import os
 import re
@@ -15,6 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.plan import sweep_top_db  # noqa: E402
+from model.sweep import (CODES, HEADER, HOLDOUT_LEVEL, LOWEST_TOP, drive_dbm,  # noqa: E402
+                         grid_levels)
 
 # ------------------------------------------------------------------------------------------
 # Settings
@@ -22,14 +25,9 @@ from model.plan import sweep_top_db  # noqa: E402
 F0             = 1.9e9
 PERIOD         = 1 / F0
 GRID           = 32                          # points a period
-CODES          = (16, 8)
-COMPRESSION_DB = 4.0                         # compression row's drive: D = 4 - G dBm
 
-# levels in dB relative to D
+# coarse pass, in dB relative to D; the sweep's own levels are the reader's grid
 COARSE_LEVELS  = (-4, 0, 4, 8, 12, 16)
-LOW_LEVELS     = (-20, -18, -16, -14, -12)
-FINE_FROM      = -10
-HOLDOUT_LEVEL  = -6
 
 # periods
 FIRST_SETTLE   = 10                          # first level, from the operating point
@@ -44,8 +42,6 @@ HOLDOUT_WINDOW = 10
 
 # An off unit at code 8, whose gate the pull-down holds while Cc couples the drive onto it
 OFF_GATE       = ("xdut.xarr.xu8_xa_g", "xdut.xarr.xu8.xa.g")
-
-HEADER = "corner,code,point,level_db,pin_dbm,pout_dbm,phase_deg,gain_db,noise_dbm_hz"
 
 
 class BenchError(Exception):
@@ -70,6 +66,7 @@ def circuit_lines():
     ]
 
 
+@functools.cache
 def off_gate():
     """The off unit's gate as the netlist names it: flat when extracted."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
@@ -223,7 +220,7 @@ def main():
     tops = {}
     for code in CODES:
         gain = small[(code, "gain_db")]
-        drive = COMPRESSION_DB - gain
+        drive = drive_dbm(gain)
         coarse = sweep(run, f"coarse{code}", code, drive, COARSE_LEVELS,
                        FIRST_SETTLE, RAMP, COARSE_SETTLE, COARSE_WINDOW)
         try:
@@ -232,16 +229,14 @@ def main():
                                np.array([p["phase_deg"] for p in coarse]), gain)
         except ValueError as err:
             raise BenchError(f"coarse{code}: no sweep top: {err}") from None
-        tops[code] = max(top, 0)
-        levels = list(LOW_LEVELS) + [level for level in range(FINE_FROM, tops[code] + 1)
-                                     if level != HOLDOUT_LEVEL]
-        for point in sweep(run, f"sweep{code}", code, drive, levels,
+        tops[code] = max(top, LOWEST_TOP)
+        for point in sweep(run, f"sweep{code}", code, drive, grid_levels(tops[code]),
                            FIRST_SETTLE, RAMP, SETTLE, WINDOW):
             rows.append((code, "sweep", point))
             drifts.append(point["drift_db"])
 
     # held-out point, on its own
-    drive = COMPRESSION_DB - small[(16, "gain_db")]
+    drive = drive_dbm(small[(16, "gain_db")])
     (point,) = sweep(run, "holdout16", 16, drive, [HOLDOUT_LEVEL],
                      HOLDOUT_SETTLE, HOLDOUT_RAMP, 0, HOLDOUT_WINDOW)
     rows.append((16, "holdout", point))
@@ -256,6 +251,7 @@ def main():
     (run / "sweep.csv").write_text("\n".join(lines) + "\n")
 
     # bench figures
+    print(f"icore_ma = {small[(16, 'icore_ma')]:.3f}")
     print(f"noise_dbm_hz = {small[(16, 'noise_dbm_hz')]:.3f}")
     print(f"noise_term_pct = {small[(16, 'noise_term_pct')]:.2f}")
     print(f"sweep_top_db = {tops[16]}")

@@ -34,7 +34,6 @@ setplot const
 * Made here in const, as let reaches into another plot only for an existing vector.
 let icore = -1
 let gain = -1000
-let phase = 0
 let onoise = 0
 let onterm = 0
 let onsource = 0
@@ -56,7 +55,6 @@ while pass < 2
   let const.icore = 1000*i(v.xfix.vsrf)
   ac lin 1 1.9e9 1.9e9
   let const.gain = db(2*mag(v(out)))
-  let const.phase = 180/pi*cph(v(out))
   noise v(out) vs lin 1 1.9e9 1.9e9 1
   let const.onoise = onoise_spectrum
   let const.onterm = onoise_r.xdut.xterm.xr1.rsky130_fd_pr__res_generic_po
@@ -67,7 +65,6 @@ while pass < 2
   let sourcepct = 100*onsource^2/onoise^2
   echo "code $&code: icore_ma = $&icore"
   echo "code $&code: gain_db = $&gain"
-  echo "code $&code: phase_deg = $&phase"
   echo "code $&code: noise_dbm_hz = $&noise"
   echo "code $&code: noise_term_pct = $&termpct"
   echo "code $&code: noise_source_pct = $&sourcepct"

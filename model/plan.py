@@ -7,9 +7,9 @@ import numpy as np
 
 from model.pa import PaModel, compression_point
 from model.signal import uplink_signal
+from model.figures import EVM_BACKOFF_DB
 from model.sweep import drive_dbm
 
-EVM_BACKOFF_DB = 3.0
 PEAK_MARGIN_DB = 2.0
 
 

@@ -520,6 +520,7 @@ model without noise. The figures are listed below.
 | fit_residual_db, fit_residual_deg | largest AM/AM and AM/PM fit residuals of both codes |
 | aclr1_peak_dbm, aclr1_peak_8cells_dbm | available input at the envelope's peak at each ACLR1 drive |
 | offgate_peak_8cells_v | peak of an off unit's gate at code 8, in the first sweep level at or above that peak |
+| icore_ma | DC current into rfout at code 16, at the operating point of the noise deck |
 | noise_dbm_hz, noise_term_pct | output noise density at code 16, and the termination's share of it |
 | sweep_top_db, sweep_top_8cells_db | top of each code's sweep above D |
 | settle_drift_db, sweep_cpu_min | largest drift within a window, and the CPU time of the bench's ngspice runs |
