@@ -102,6 +102,18 @@ set strapOut  3.0      ;# 31 mA, clear of the s jogs above it
 set strapVss  4.0      ;# 41 mA
 set spine     12.0     ;# 122 mA
 
+# vcas decoupling: one MIM at each end of every row, its bottom plate on the row's vcas line
+# and its top plate on vss. The rfin spine moves left of the MIMs, and the vss spine covers
+# them.
+set capW        15.0     ;# 0.72 pF a MIM
+set capL        23.4     ;# capm.11: 1.34 um below the rfin line
+set capCellW    [expr {$capW + 1.86}]
+set capLeftX1   -2.9
+set capLeftX0   [expr {$capLeftX1 - $capCellW}]
+set vssX0       [expr {$capLeftX0 - 2.5}]
+set vssX1       -2.6     ;# 1.6 um from the rfout straps
+set rfinX       [expr {$capLeftX0 - 5.0}]
+
 # Switch strip below the array, s channel between
 set switchW   5.6
 set switchH   10.4
@@ -134,9 +146,21 @@ place xr   sky130_fd_pr__res_high_po_0p35  0.8  14.0   l 19 guard 0
 place xcas sky130_fd_pr__nfet_01v8         $fetX  6.4    w 8 l 0.15 nf 2 guard 0 viagate 0
 place xcs  sky130_fd_pr__nfet_01v8         $fetX  14.8   w 6 l 0.15 nf 2 guard 0 viagate 0
 
-# Gate straps: the generator contacts the two fingers at opposite ends
-rect poly [expr {$fetX - 0.405}] 1.96  [expr {$fetX + 0.315}] 2.30
-rect poly [expr {$fetX - 0.315}] 17.90 [expr {$fetX + 0.405}] 18.24
+# Gate straps
+# The generator contacts the two fingers at opposite ends. Both fingers are strapped in poly
+# at both ends instead, and every strap is contacted left of the device, so no finger is fed
+# from one end only.
+foreach {strapY0 strapY1} {1.96 2.30  10.51 10.84  11.36 11.69  17.90 18.24} {
+    set strapY [expr {($strapY0 + $strapY1) / 2.0}]
+    rect poly 1.64 $strapY0 [expr {$fetX + 0.405}] $strapY1
+    foreach contactX {1.72 2.06} {
+        rect pc $contactX [expr {$strapY - 0.085}] [expr {$contactX + 0.17}] [expr {$strapY + 0.085}]
+    }
+    rect li 1.44 [expr {$strapY - 0.085}] 2.31 [expr {$strapY + 0.085}]
+    mcon 1.53 [expr {$strapY - 0.085}] 1.70 [expr {$strapY + 0.085}]
+    mcon 1.91 [expr {$strapY - 0.085}] 2.08 [expr {$strapY + 0.085}]
+    rect m1 1.45 [expr {$strapY - 0.145}] 2.16 [expr {$strapY + 0.145}]
+}
 
 # Cascode drain to the rfout via stack, which is drawn per instance. The drain stripes are
 # doubled on metal2 for the drain current at ff_hot.
@@ -165,7 +189,6 @@ rect m5 5.4 12.4 7.0 14.9
 
 # g: CS gate, Riso top, Cc top plate
 rect li 1.2 17.99 [expr {$fetX + 0.405}] 18.16
-mcon 1.25 17.99 1.42 18.16
 rect m1 0.45 17.93 1.45 18.22
 rect m1 0.05 17.93 1.15 25.55
 stack {via1 via2 via3} 0.05 19.8 0.6 20.6
@@ -175,12 +198,14 @@ rect m4 0.05 19.75 2.9 20.65
 stack {via1 via2} 0.66 4.2 0.94 4.48
 rect m3 0.61 4.175 1.4 4.505
 
-# vcas: cascode gate down to the row's vcas line
+# vcas: both cascode gate straps down to the row's vcas line
 rect li 1.45 2.04 [expr {$fetX - 0.075}] 2.21
-mcon 1.5 2.04 1.67 2.21
-rect m1 1.45 0.15 1.85 2.27
-stack {via1 via2} 1.5 0.25 1.8 0.55
-rect m3 1.4 0.2 2.2 0.6
+rect m1 1.45 -0.15 1.85 10.82
+stack {via1 via2} 1.5 -0.1 1.8 0.6
+rect m3 1.4 -0.15 2.2 0.65
+
+# g: the CS's lower gate strap up to its upper one
+rect m1 1.45 11.38 1.85 18.22
 
 # ------------------------------------------------------------------------------------------
 # Dummy: a CS-sized device with every terminal on its substrate tap
@@ -267,11 +292,12 @@ rect m1 -1.0  5.3 -0.105  5.7
 rect m1 -1.0 -5.2 -0.105 -4.8
 rect m1 -1.0 -5.2 -0.7    5.7
 
-# vbias: cascode drain and CS gate
+# vbias: ibias in at the cascode drain, the rail out at the CS gate
 rect m1  0.105  5.3  1.0  5.7
 rect m1  0.7   -1.84 1.0  5.7
 rect m1 -0.145 -1.84 1.0 -1.61
-stack {via1} 0.7 -1.4 1.0 -1.1
+stack {via1} 0.7  5.35 1.0  5.65
+stack {via1} 0.7 -1.4  1.0 -1.1
 
 # Unused gate contacts, grown to the minimum metal1 area
 rect m1 -0.145  9.66 0.145 10.2
@@ -357,13 +383,16 @@ for {set k 0} {$k < 16} {incr k} {
 }
 
 # Switch strip rails across the replica column and out to the spines
-rect m1 [expr {-8.0 - $spine}] [expr {$switchY + 0.2}] $arrayW [expr {$switchY + 0.7}]
+rect m1 $vssX0 [expr {$switchY + 0.2}] $arrayW [expr {$switchY + 0.7}]
 rect m1 -14.0 [expr {$switchY + 9.6}] [expr {$arrayW + 3.0}] [expr {$switchY + 10.1}]
 rect m2 0 [expr {$switchY + 6.55}] [expr {$arrayW + 2.45}] [expr {$switchY + 6.95}]
 
-# Bias replica at the centre, vbias riser down to the switch strip
+# Bias replica at the centre
+# ibias reaches the replica's drain on its own wire from the top edge, and the switch strip's
+# vbias rail leaves from the replica's gate, so no DC flows along the rail that the units tap.
 instance erdix_replica xrep $centreX $centreY
 rect m2 [expr {$centreX + 0.7}] [expr {$switchY + 6.55}] [expr {$centreX + 1.0}] [expr {$centreY - 1.1}]
+rect m2 [expr {$centreX + 0.7}] [expr {$centreY + 5.3}]  [expr {$centreX + 1.0}] [expr {$arrayH + 9.0}]
 
 # Dummy ring
 set dummy 0
@@ -386,19 +415,41 @@ for {set r 0} {$r < $rows} {incr r} {
 # ------------------------------------------------------------------------------------------
 # Straps and spines
 # ------------------------------------------------------------------------------------------
+set capRightX0 [expr {$arrayW + 3.6}]
+set capRightX1 [expr {$capRightX0 + $capCellW}]
+set rfoutX     [expr {$capRightX1 + 1.0}]
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitchY}]
-    rect m3 -3.4  [expr {$y + 0.2}]  [expr {$arrayW + 4.3}] [expr {$y + 0.6}]
-    rect m3 -6.4  [expr {$y + 26.2}] $arrayW                [expr {$y + 27.0}]
-    rect m5 -3.4  [expr {$y + 0.7}]  [expr {$arrayW + 5.4 + $spine}] [expr {$y + 0.7 + $strapOut}]
-    rect m5 [expr {-8.0 - $spine}] [expr {$y + 11.6}] [expr {$arrayW + 3.4}] [expr {$y + 11.6 + $strapVss}]
-    stack {via2} [expr {$arrayW + 3.85}] [expr {$y + 0.25}] [expr {$arrayW + 4.25}] [expr {$y + 0.55}]
+    rect m3 $capLeftX0 [expr {$y - 0.35}] $capRightX1 [expr {$y + 0.65}]
+    rect m3 $rfinX     [expr {$y + 26.2}] $arrayW     [expr {$y + 27.0}]
+    rect m5 -1.0       [expr {$y + 0.7}]  [expr {$rfoutX + $spine}] [expr {$y + 0.7 + $strapOut}]
+    rect m5 $vssX0     [expr {$y + 11.6}] [expr {$arrayW + 3.6}] [expr {$y + 11.6 + $strapVss}]
+    stack {via2} [expr {$arrayW + 3.85}] [expr {$y - 0.25}] [expr {$arrayW + 4.75}] [expr {$y + 0.65}]
 }
 set top [expr {($rows - 1) * $pitchY}]
-rect m3 -6.4 26.2 -4.4 [expr {$top + 27.0}]
-rect m2 [expr {$arrayW + 3.8}] 0.2 [expr {$arrayW + 4.3}] [expr {$top + 0.6}]
-rect m5 [expr {$arrayW + 5.4}] 0.7 [expr {$arrayW + 5.4 + $spine}] [expr {$top + 0.7 + $strapOut}]
-rect m5 [expr {-8.0 - $spine}] [expr {$switchY + 9.0}] -8.0 [expr {$top + 11.6 + $strapVss}]
+rect m3 $rfinX 26.2 [expr {$rfinX + 2.0}] [expr {$top + 27.0}]
+rect m2 [expr {$arrayW + 3.8}] -0.3 [expr {$arrayW + 4.8}] [expr {$top + 0.7}]
+rect m5 $rfoutX 0.7 [expr {$rfoutX + $spine}] [expr {$top + 0.7 + $strapOut}]
+rect m5 $vssX0 [expr {$switchY + 9.0}] $vssX1 [expr {$top + 25.6}]
+
+# ------------------------------------------------------------------------------------------
+# vcas decoupling
+# ------------------------------------------------------------------------------------------
+# Each row's vcas line runs from the left MIM's bottom plate to the right one's. Each top
+# plate reaches the row's vss strap through a via4 column on a metal4 tab at its left
+# edge, outside the cap: via4 may not stand on the MIM's contact.
+set capY [expr {($capL + 0.4) / 2.0 + 1.0}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$r * $pitchY}]
+    foreach side {l r} x0 [list $capLeftX0 $capRightX0] {
+        place xcv$side$r sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $capCellW / 2.0}] [expr {$y + $capY}] \
+            w $capW l $capL
+        rect m3 $x0 [expr {$y - 0.35}] [expr {$x0 + $capCellW}] [expr {$y + 1.2}]
+        set edge [expr {$x0 + 0.2}]
+        rect m4 [expr {$edge - 2.4}] [expr {$y + 11.0}] [expr {$edge + 0.4}] [expr {$y + 16.2}]
+        stack {via4} [expr {$edge - 2.2}] [expr {$y + 11.6}] [expr {$edge - 0.6}] [expr {$y + 11.6 + $strapVss}]
+    }
+}
 rect m1 -13.6 [expr {$switchY + 9.25}] -12.4 [expr {$switchY + 10.45}]
 stack {via1 via2 via3 via4} -13.6 [expr {$switchY + 9.25}] -12.4 [expr {$switchY + 10.45}]
 
@@ -416,15 +467,15 @@ stack {via1 via2} [expr {$arrayW + 1.5}] [expr {$switchY + 9.6}] [expr {$arrayW 
 # ------------------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------------------
-pin rfin  m3 -6.4 [expr {$centreY - 1.0}] -4.4 [expr {$centreY + 1.0}]
-pin rfout m5 [expr {$arrayW + 5.4}] [expr {$centreY - 1.0}] [expr {$arrayW + 5.4 + $spine}] [expr {$centreY + 1.0}]
-pin vbias m2 0.1 [expr {$switchY + 6.55}] 0.6 [expr {$switchY + 6.95}]
-pin vcas  m2 [expr {$arrayW + 3.8}] [expr {$centreY - 0.5}] [expr {$arrayW + 4.3}] [expr {$centreY + 0.5}]
+pin rfin  m3 $rfinX [expr {$centreY - 1.0}] [expr {$rfinX + 2.0}] [expr {$centreY + 1.0}]
+pin rfout m5 $rfoutX [expr {$centreY - 1.0}] [expr {$rfoutX + $spine}] [expr {$centreY + 1.0}]
+pin vbias m2 [expr {$centreX + 0.7}] [expr {$arrayH + 8.4}] [expr {$centreX + 1.0}] [expr {$arrayH + 9.0}]
+pin vcas  m2 [expr {$arrayW + 3.8}] [expr {$centreY - 0.5}] [expr {$arrayW + 4.8}] [expr {$centreY + 0.5}]
 for {set k 0} {$k < 16} {incr k} {
     pin en$k m2 $enX($k) $switchY [expr {$enX($k) + 0.3}] [expr {$switchY + 0.3}]
 }
-pin vdd   m1 [expr {-8.0 - $spine}] [expr {$switchY + 0.2}] [expr {-7.0 - $spine}] [expr {$switchY + 0.7}]
-pin vss   m5 [expr {-8.0 - $spine}] [expr {$centreY - 1.0}] -8.0 [expr {$centreY + 1.0}]
+pin vdd   m1 $vssX0 [expr {$switchY + 0.2}] [expr {$vssX0 + 1.0}] [expr {$switchY + 0.7}]
+pin vss   m5 $vssX0 [expr {$centreY - 1.0}] $vssX1 [expr {$centreY + 1.0}]
 
 select top cell
 

@@ -37,4 +37,16 @@ XMrcas  vbias vcas  xr    vss   sky130_fd_pr__nfet_01v8  w=8 l=0.15
 * 1.8 pF: 47 ohm at 1.9 GHz against 20 kohm of Riso, so leaked gate RF stays off vbias
 XCvb    vbias vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 
+* vcas decoupling, at both ends of each row
+* 0.72 pF each, 5.7 pF in all: 14.6 ohm at 1.9 GHz, no cascode gate more than 50 um of line away
+* Top plate on vss, bottom plate on the row's vcas line.
+XCvl0   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvl1   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvl2   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvl3   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvr0   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvr1   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvr2   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+XCvr3   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
+
 .ends erdix_array
