@@ -130,6 +130,11 @@ The array's devices are listed below.
 | replica CS | nfet_01v8, 6/0.15 | one CS finger, a quarter unit |
 | replica cascode | nfet_01v8, 8/0.15 | one cascode finger, gate on vcas |
 | vbias decoupling | cap_mim_m3_1, 30 x 30 um (about 1.8 pF) | 47 ohm at 1.9 GHz against 20 kohm of Riso, so the RF that leaks back from the gates stays off vbias |
+| vcas decoupling | 8 x cap_mim_m3_1, 15 x 23.4 um (0.72 pF each, 5.7 pF in all) | one at each end of every row, so every cascode gate sees 14.6 ohm at 1.9 GHz through at most 50 um of row line (section 8.3) |
+
+ibias enters the array at the replica's drain on its own wire, and the units' vbias rail is
+taken from the replica's gate. No DC flows along the rail that the select switches tap, so
+every unit sees the replica's own gate voltage whatever its place on the rail (section 8.4).
 
 Before the core was drawn the schematic carried estimated wire loads of 110 fF at rfin and
 60 fF at rfout. They were removed once the core was drawn, and every run now simulates the
@@ -200,8 +205,10 @@ The resulting x_k is given below for each corner.
 
 x_k can't also be 0.40 V at ss_cold. A margin that follows the overdrive shrinks where mobility
 is high, and lifting it there would push the hot corners past 0.5 V, into the headroom at
-1.62 V. Rf separates the stack from the decoupled output. No DC flows into the cascode gates, so
-vcas equals the diode node, and at RF the MIM holds every cascode gate.
+1.62 V. Rf separates the stack from the decoupled output, and with the 6.7 pF on vcas (1.0 pF
+here, 5.7 pF in the core) it is a 10 MHz low-pass on the noise of the stack and of the icas
+mirror. No DC flows into the cascode gates, so vcas equals the diode node, and at RF the MIMs in
+the core hold every cascode gate.
 
 The devices of erdix_casbias are listed below.
 
@@ -209,8 +216,8 @@ The devices of erdix_casbias are listed below.
 |---|---|---|
 | Mc | nfet_01v8, 0.6/0.15 | cascode replica at the unit cascode's L. It runs at about 2.4 x the unit cascode's current density, which adds a part of the overdrive to x_k |
 | Mt | nfet_01v8, 0.42/0.18 | CS replica in triode (gate at vcas, about 1.3 V). Its Vds (about 0.23 V at tt) with Mc's extra overdrive sets x_k. With L = 1 um the spread of x_k over corners was nearly twice as wide |
-| Rf | res_high_po, 1 x 6 um (about 2.3 kohm) | with the MIM a 15 MHz low-pass on the noise of the stack and of the icas mirror. It also makes icas and vcas two nets |
-| Cd | cap_mim_m3_1, 48 x 48 um (about 4.6 pF) | \|Z(vcas)\| 16.4 ohm at 1.9 GHz at tt and 17.8 ohm at ff_cold (low cap, limit 20 ohm), so the cascode gates are an RF ground |
+| Rf | res_high_po, 1 x 6 um (about 2.3 kohm) | with the 6.7 pF on vcas a 10 MHz low-pass on the noise of the stack and of the icas mirror. It also makes icas and vcas two nets |
+| Cd | cap_mim_m3_1, 22 x 22 um (about 1.0 pF) | the local end of the Rf low-pass. The RF ground of the cascode gates is the 5.7 pF drawn in the core beside the rows (section 8.3), so that no wire to this block lies in the cascode gates' return path |
 
 ## 5. Termination
 
@@ -367,6 +374,8 @@ figure.
 
 ## 8. Drawn core
 
+### 8.1 Floorplan
+
 The array is drawn by `layout/erdix_array.tcl`, one Magic script that places the kit's device
 generators and paints the wires, run by `make layout` into `build/`. Its floorplan is given
 below.
@@ -374,12 +383,13 @@ below.
 | Part | Placement |
 |---|---|
 | Half-cells | 4 rows x 8 columns at a pitch of 11.2 x 27.8 um, all in one orientation. Unit k's half a sits at row k/8, column k%8, and half b at its point reflection through the centre. |
-| Inside a half-cell | Riso runs vertically on the left, Cc sits at the top with its via stack outside the cap, and the CS and the cascode sit below it in one column. A substrate tap and the vss stack are on the right, and the s tracks at the far right. |
+| Inside a half-cell | Riso runs vertically on the left, Cc sits at the top with its via stack outside the cap, and the CS and the cascode sit below it in one column. The gate straps are contacted in a metal1 column between Riso and the devices. A substrate tap and the vss stack are on the right, and the s tracks at the far right. |
 | Bias replica | a 5.6 um column at the centre of the array, the cascode above the centre line and the CS below it |
+| vcas MIMs | one 15 x 23.4 um MIM at each end of every row, outside the dummies. The left column lies under the vss spine. |
 | Dummies | 38 nfets with every terminal on vss, one row above and one below the array and two at each row's ends |
 | Select switches | 16 switch cells below the array on one nwell tied to vdd, each joined to its two halves by a metal3 line in a channel under the bottom dummy row |
 | vbias MIM | 30 x 30 um, right of the switch strip |
-| Ports | rfin metal3 on the left, rfout metal5 on the right, vss metal5 on the left, vcas metal2 on the right, vbias metal2 and vdd metal1 at the left of the switch strip, en0..en15 metal2 on the lower edge of each switch cell |
+| Ports | rfin metal3 and vss metal5 on the left, rfout metal5 and vcas metal2 on the right, vbias metal2 at the top edge above the replica, vdd metal1 at the left of the switch strip, en0..en15 metal2 on the lower edge of each switch cell |
 
 Every unit's two halves sit at (x, y) and (94.755 - x, 110.3 - y) um about the centre
 (47.378, 55.150) um, so every unit's centroid is the centre. The script prints each unit's two
@@ -387,28 +397,107 @@ positions and the distance of its centroid from the centre, and stops without wr
 when a distance is not zero.
 
 rfout and vss run on metal5: 3.0 um and 4.0 um straps along each row (6.1 mA a row at ff_hot)
-and 12 um spines (24.4 mA DC, about 30 mA peak). The width is taken from the DC current density
-of metal5 in the kit's technology LEF for the high-density standard cells (section LAYER met5,
-10.17 mA/um average at 90 C), with at least five times the current in each strap to cover
-110 C. rfin runs on metal3 straps over the MIM bottom plates with a 2 um spine on the left.
+and 12 um (rfout) and 17.2 um (vss) spines (24.4 mA DC, about 30 mA peak). The width is taken
+from the DC current density of metal5 in the kit's technology LEF for the high-density standard
+cells (section LAYER met5, 10.17 mA/um average at 90 C), with at least five times the current in
+each strap to cover 110 C. rfin runs on metal3 straps over the MIM bottom plates with a 2 um
+spine on the far left, beyond the vcas MIMs.
 
-The core measures 153.1 x 154.9 um (23,714 um2). DRC with the kit's KLayout deck and Magic's
-full rules gives zero errors, and LVS matches 211 devices and 22 ports. The halves of a unit are
-identical to LVS, so each half's g and x nets are labelled with their schematic names in the top
-cell, and probes such as `xarr.xu0.xa.x` reach the extracted net `xarr.xu0_xa_x`.
+The core measures 157.9 x 154.9 um (24,451 um2), the drawn array alone: erdix_cgm, erdix_casbias
+and the termination are not drawn. DRC with the kit's KLayout deck and Magic's full rules gives
+zero errors, and LVS matches 219 devices and 22 ports (`signoff run signoff/erdix_array.toml
+--only drc,lvs,pex`, 2026-12-21). The halves of a unit are identical to LVS, so each half's g and
+x nets are labelled with their schematic names in the top cell, and probes such as
+`xarr.xu0.xa.x` reach the extracted net `xarr.xu0_xa_x`.
+
+### 8.2 Extracted wiring
 
 The extraction (capacitance only) gives the wiring below, from `signoff extract
-signoff/erdix_array.toml erdix_array` on 2026-12-20.
+signoff/erdix_array.toml erdix_array` on 2026-12-21.
 
 | Net | Capacitance | Main parts |
 |---|---|---|
-| rfin | 317 fF | 129 fF shunt (vss 76, s 31, vcas 16, rfout 4.5), 188 fF across the 32 coupling capacitors |
-| rfout | 257 fF | x 113, vss 87, vcas 29, s 19 |
-| all nets | 1446 fF | |
+| rfin | 338 fF | 150 fF shunt (vss 78, vcas 36, s 31, rfout 4), 188 fF across the 32 coupling capacitors |
+| rfout | 286 fF | x 113, vss 102, vcas 43, s 19 |
+| vcas | 561 fF | vss 423 (the row lines over the substrate and the MIM bottom plates), rfout 43, rfin 36 |
+| all nets | 1946 fF | |
 
 The 188 fF across the coupling capacitors (5.4-6.0 fF a capacitor) equals the MIM model's
 perimeter term, so the extraction may count that fringe twice. It raises k by about 0.5 % and
 the gain by about 0.05 dB, and is left as extracted.
+
+### 8.3 vcas decoupling and gate contacts
+
+The cascode gates are an RF ground only if the whole path from every gate to vss stays well
+below their own reactance. The RF ground is therefore drawn in the core: one MIM at each end of
+every row, its bottom plate on the row's vcas line and its top plate on vss through a via4
+column into the row's vss strap. The row lines are metal3, 1.0 um wide (0.4 um before), and
+every row reaches its own two MIMs without crossing another row, so the metal2 spine that joins
+the rows and carries the vcas pin conducts DC only. erdix_casbias keeps 1.0 pF at the end of its
+Rf, and that picofarad is not counted below, because it lies behind the wire to the block.
+
+Each cascode and CS half has two fingers. The generator contacts them at alternate ends, and a
+finger contacted at one end behaves as a third of its end-to-end resistance. Both fingers are
+now strapped in poly at both ends, and each of the four straps carries two poly contacts next
+to the device, joined by a metal1 column to vcas (cascode) or to g (CS).
+
+The estimates below use the kit's sheet resistances and contact resistances as Magic's
+technology file gives them (poly 48.2 ohm/sq, li 12.8 ohm/sq, metal3 0.047 ohm/sq, poly
+contact 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, via2 3.41 ohm, via4 0.38 ohm). The budget of a gate
+is a tenth of the reactance of its own Cgs at 1.9 GHz (Cgs about 13 fF for a CS half and 17 fF
+for a cascode half, from Cox = 8.3 fF/um2 and the overlap), so that the gate loses at most
+0.05 dB. The budget of the vcas path is the plan's 20 ohm for the whole bank of cascode gates.
+
+| Path | Before | Now | Budget |
+|---|---|---|---|
+| CS finger, 6 x 0.15 um (40 squares, 1.93 kohm end to end) | 643 ohm, contacted at one end (R/3) | 161 ohm, both ends (R/12) | |
+| Cascode finger, 8 x 0.15 um (53 squares, 2.57 kohm end to end) | 857 ohm (R/3) | 214 ohm (R/12) | |
+| CS half: fingers, straps, contacts and li | about 640 ohm | about 155 ohm | 640 ohm |
+| Cascode half: fingers, straps, contacts and li | about 750 ohm | about 180 ohm | 490 ohm |
+| Cascode gate to its row line (metal1 column, two via1, two via2) | 9 ohm | 7 ohm | part of the gate's own feed |
+| vcas row line, worst gate to its MIMs | 45 ohm to the pin, then the block's MIM | 1.2 ohm (2.4 ohm to each end) | |
+| Whole bank: line, MIM tabs (two via4 each) and MIMs | 16.4 ohm of MIM behind about 45 ohm of wiring | 14.6 ohm of MIM (5.7 pF) with about 0.15 ohm in series | 20 ohm |
+
+At the low-capacitance corners the MIMs are about 8 % smaller, and the bank's impedance rises to
+about 15.9 ohm. A row's eight gates fed from both ends of its line share R/12 = 0.4 ohm of it,
+and the four rows in parallel bring that to 0.1 ohm.
+
+### 8.4 Kelvin vbias
+
+ibias reaches the replica's drain on its own metal2 wire from the vbias pin at the top edge, and
+the metal2 rail of the switch strip is taken from the replica's CS gate, where the drain and
+gate meet in metal1. The rail and its riser carry no DC (the select switches and the vbias MIM
+draw none), so every unit's switch passes the replica's gate voltage, and the drop of ibias
+along its wire (about 7 mV in the check of section 8.5) lies outside the loop. Before, ibias
+entered at the left end of the rail and ran about 65 ohm along it to the replica, so the replica
+sat up to 16 mV below the units near the pin.
+
+### 8.5 Resistance check outside the flow
+
+The sign-off extracts capacitance only. An RC extraction with Magic was run once as a check,
+outside the project's flow, with a copy of `signoff/erdix.toml` whose array has
+`parasitics = "rc"` (in `build/`, not committed), at tt on 2026-12-21. A single `.ac` at code 16
+was then run with the resistances of chosen nets set to 1 mohm, on the landed core of
+2026-12-20 and on this one. Magic lumps each gate finger at one terminal, so it overstates the
+gate resistance of both. The results are given below.
+
+| Case | Landed core | This core |
+|---|---|---|
+| Gain at code 16, all resistances | 13.16 dB | 13.08 dB |
+| ... with the CS gate nets (g) shorted | 13.41 dB | 13.17 dB |
+| ... with the x nets shorted | 13.28 dB | 13.19 dB |
+| ... with vcas shorted | 12.93 dB | 12.97 dB |
+| ... with vss shorted | 13.60 dB | 13.52 dB |
+| ... with every resistance shorted | 13.71 dB | 13.67 dB |
+| Core current (operating point) | 16.72 mA | 15.68 mA |
+| Spread of the s nodes of units 0, 7, 8 and 15 | 3.4 mV | below 0.1 mV |
+
+The gate loss fell from 0.25 dB to 0.09 dB. The resistance of vcas raises the gain in both
+cores (shorting it lowers the gain by 0.23 dB and 0.11 dB), which is feedback from rfout
+through the cascodes' Cgd into a resistive vcas, now halved. With the Kelvin rail every unit's
+s node reads the same voltage. What remains is the vss return of the CS sources: 0.44 dB of gain
+in both cores, and a core current 4 % below the C-only figure, because each unit's source sits
+a few millivolts above the replica's. It is the first item for a later redraw of the half-cell.
 
 ## 9. Model
 
