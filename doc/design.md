@@ -272,14 +272,34 @@ because a failed analysis leaves the last code's plot current (design review, fi
 
 The steps bench runs one `.ac` at 1.9 GHz for each code from 1 to 16 in one deck, from a
 50 ohm source into a 50 ohm load. A gain that moves by less than 1e-6 dB from one code to the
-next stops the run. Its figures are listed below.
+next stops the run.
+
+Code 8 is then run from three more pin sets, because the units share one bias rail and any N
+pins must give the gain of code N (design review, finding D3). Every set has eight pins, and
+code 8 of the code loop is the first set. The sets and their figures are listed below.
+
+| Pins high | Figure |
+|---|---|
+| en0 .. en7 (code 8 of the code loop) | code8_low_db |
+| en8 .. en15 | code8_high_db |
+| en0, en2, .., en14 | code8_even_db |
+| en4 .. en11 | code8_middle_db |
+
+Each of these runs starts from the const plot and must leave a plot of its own, since a failed
+`.ac` makes no plot and leaves the previous one current. A run without its own plot or without
+a gain stops the bench. Equal gains are not taken as stale here, because every set gives the
+same gain on the schematic. The bench's figures are listed below.
 
 | Figure | Meaning |
 |---|---|
 | gain_db | power gain \|S21\|^2 between the 50 ohm terminations at code 16 |
 | min_step_db | smallest G(N) - G(N-1), N = 2..16 |
 | step_err_db | largest \|G(N) - G(N-1) - 20log10(N/(N-1))\|, N = 4..16 |
+| code8_spread_db | largest minus smallest gain of code 8 over the four pin sets |
 | icore_ma | DC current into rfout at code 16 |
+
+The project row on code8_spread_db is judged on the nominal run at every corner. The mismatch
+samples print the spread as well, for information.
 
 ### 7.2 S-parameters
 
@@ -299,29 +319,43 @@ all codes, are listed below.
 ### 7.3 Compression
 
 The compression bench measures output power at 1.9 GHz and code 16 at the specification's
-compression drive, in three steps:
+compression drive, and the cascode's stress at that drive and at full swing, in four steps:
 
 1. An operating point without drive gives icore_ma and the DC of unit 0's x node (xk_v).
 2. An `.ac` at 1.9 GHz gives the small-signal gain G = 20log10(2|v(out)|/|Vs|) between the
    50 ohm source resistor and the 50 ohm load, as in the steps bench. A G outside 5-25 dB voids
    the run, because a failed G would set the drive near +4 dBm and pass the row.
 3. A transient drives a 1.9 GHz sine from the 50 ohm source at the available power
-   Pin = 4 - G dBm (available power Vs_amp^2 / (8 x 50), with Vs_amp the open-circuit
+   D = 4 - G dBm (available power Vs_amp^2 / (8 x 50), with Vs_amp the open-circuit
    amplitude). The amplitude that was set is read back from the source. The run settles for
    120 periods (63 ns, for the bias and Cc time constants), and the fundamental is then taken
    over the next 24 whole periods (12.6 ns) on a uniform grid of T/64 by a DFT at 1.9 GHz.
+4. A second transient, with the same settling, window and checks, drives D + 12 dB. This
+   full-swing drive must lie at least 2 dB above the highest envelope peak at the model's EVM
+   point, which the model bench checks. The output at D lies about 5 dB below the output
+   1 dB point, so stress and peak Vds at D alone would understate them (design review,
+   finding D1).
 
 The bench uses no `meas`. Every figure is computed from vectors, so a failed analysis leaves a
 vector missing, which voids the run or fails an explicit check (a transient that stops early,
-a short grid or a wrong step). The figures are listed below.
+a short grid or a wrong step). Each transient starts from the const plot. The transient and
+its uniform copy from `linearize` must each make a new plot, and the first drive's plots are
+destroyed before the second drive runs, so the second drive never reads the first drive's
+vectors. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
-| pout_dbm | fundamental power into the 50 ohm load |
-| vdg_rms_v | cascode drain-gate stress, the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2) and the waveform RMS of v(rfout) - v(vcas) over the window (design review, finding m1) |
-| vds_peak_v | largest drain-source voltage of unit 0's cascode over the window |
+| pout_dbm | fundamental power into the 50 ohm load at D |
+| vdg_rms_v | cascode drain-gate stress, the larger of d_vdg_rms_v and fullswing_vdg_rms_v |
+| vds_peak_v | largest drain-source voltage of unit 0's cascode, the larger of d_vds_peak_v and fullswing_vds_peak_v |
 | gain_used_db | the small-signal gain G |
-| drive_dbm | the available input power Pin |
+| drive_dbm | the compression drive D, the available input power |
+| d_vdg_rms_v | stress at D, the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2) and the waveform RMS of v(rfout) - v(vcas) over the window (design review, finding m1) |
+| d_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at D |
+| fullswing_drive_dbm | the full-swing drive, D + 12 dB, from the amplitude read back |
+| fullswing_pout_dbm | fundamental power into the 50 ohm load at full swing |
+| fullswing_vdg_rms_v | stress at full swing, defined as d_vdg_rms_v |
+| fullswing_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at full swing |
 | icore_ma | DC current into rfout at no drive |
 | xk_v | DC of unit 0's x node at no drive |
 
