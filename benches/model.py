@@ -16,8 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.plan import sweep_top_db  # noqa: E402
-from model.sweep import (CODES, HEADER, HOLDOUT_LEVEL, LOWEST_TOP, drive_dbm,  # noqa: E402
-                         grid_levels)
+from model.sweep import (CODES, HEADER, HOLDOUT_LEVEL, LOWEST_TOP, OP1DB_CODE,  # noqa: E402
+                         drive_dbm, grid_levels, op1db_level)
 
 # ------------------------------------------------------------------------------------------
 # Settings
@@ -206,6 +206,14 @@ def sweep(run, name, code, drive, levels, first, ramp, settle, window):
     return measured
 
 
+def knee_level(points, gain):
+    """Level nearest the output 1 dB point, from the values as the sweep file holds them."""
+    written = {name: [float(f"{point[name]:.4f}") for point in points]
+               for name in ("pin_dbm", "pout_dbm")}
+    return op1db_level([point["level_db"] for point in points], written["pin_dbm"],
+                       written["pout_dbm"], float(f"{gain:.4f}"))
+
+
 # ------------------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------------------
@@ -230,9 +238,14 @@ def main():
         except ValueError as err:
             raise BenchError(f"coarse{code}: no sweep top: {err}") from None
         tops[code] = max(top, LOWEST_TOP)
-        for point in sweep(run, f"sweep{code}", code, drive, grid_levels(tops[code]),
-                           FIRST_SETTLE, RAMP, SETTLE, WINDOW):
-            rows.append((code, "sweep", point))
+        points = sweep(run, f"sweep{code}", code, drive, grid_levels(tops[code]),
+                       FIRST_SETTLE, RAMP, SETTLE, WINDOW)
+
+        # The model holds the level nearest the 1 dB point out of its fit, as the second
+        # agreement point, while op1db itself still reads every level.
+        knee = knee_level(points, gain) if code == OP1DB_CODE else None
+        for point in points:
+            rows.append((code, "op1db" if point["level_db"] == knee else "sweep", point))
             drifts.append(point["drift_db"])
 
     # held-out point, on its own

@@ -208,10 +208,10 @@ def model_of(sweep, code):
                         f"{error}") from None
 
 
-def compression_input(model, op1db):
+def compression_input(code_sweep, op1db):
     # compression_point interpolates input and output along one segment, so the gain there
-    # is exactly the small-signal gain less 1 dB.
-    return op1db - (model.pout_dbm[0] - model.pin_dbm[0] - COMPRESSION_DB)
+    # is exactly the AC gain less 1 dB.
+    return op1db - (code_sweep.gain_db - COMPRESSION_DB)
 
 
 def read_model(path):
@@ -219,7 +219,7 @@ def read_model(path):
     if sweep.corner != REFERENCE:
         raise PlotError(f"{sweep.path}: rows of corner {sweep.corner}, not {REFERENCE}")
     models = {code: model_of(sweep, code) for code in MODEL_CODES}
-    op1db = {code: models[code].compression_dbm() for code in MODEL_CODES}
+    op1db = {code: sweep.codes[code].op1db_dbm() for code in MODEL_CODES}
     if op1db[SPECTRUM_CODE] is None:
         raise PlotError(f"{sweep.path}: code {SPECTRUM_CODE} never reaches "
                         f"1 dB compression")
@@ -346,7 +346,7 @@ def plot_am_am_pm(sweep, models, op1db, source, run, out):
 
         # 1 dB compression point
         if op1db[code] is not None:
-            pin = compression_input(model, op1db[code])
+            pin = compression_input(points, op1db[code])
             top.plot(pin, op1db[code] - pin, "v", markersize=7, color=colour,
                      markerfacecolor="none")
             top.annotate(f"OP1dB {op1db[code]:.1f} dBm", (pin, op1db[code] - pin),

@@ -9,7 +9,7 @@ import numpy as np
 from model.measure import evm_pct, signal_aclr_dbc
 from model.pa import ModelRangeError, PaModel, dbm_to_watt, watt_to_dbm
 from model.signal import SEED, demodulate, papr_db, uplink_signal
-from model.sweep import SweepError, read_sweep
+from model.sweep import OP1DB_CODE, SweepError, read_sweep
 
 ACLR_BACKOFF_DB = 6.0
 EVM_BACKOFF_DB  = 3.0
@@ -20,9 +20,11 @@ NOISE_STREAM    = 1
 
 # Figures in print order
 ORDER = [
-    "aclr1_dbc",       "aclr1_8cells_dbc", "evm_pct",          "agreement_db",
-    "op1db_dbm",       "op1db_8cells_dbm", "signal_aclr_dbc",  "signal_papr_db",
-    "fit_residual_db", "fit_residual_deg", "aclr1_peak_dbm",   "aclr1_peak_8cells_dbm",
+    "aclr1_dbc",              "aclr1_8cells_dbc",       "evm_pct",
+    "agreement_db",           "agreement_op1db_db",     "op1db_dbm",
+    "op1db_8cells_dbm",       "signal_aclr_dbc",        "signal_papr_db",
+    "fit_residual_db",        "fit_residual_deg",       "aclr1_peak_dbm",
+    "aclr1_peak_8cells_dbm",
 ]
 REQUIRED        = ("aclr1_dbc", "agreement_db")
 SUFFIX          = {16: "", 8: "_8cells"}
@@ -63,14 +65,15 @@ def compute(sweep, seed=SEED):
     figures["fit_residual_db"] = max(model.residual_db for model in models.values())
     figures["fit_residual_deg"] = max(model.residual_deg for model in models.values())
 
-    # Compression points
+    # Compression points from every sweep level
     op1db = {}
     for code, model in models.items():
         name = f"op1db{SUFFIX[code]}_dbm"
-        op1db[code] = model.compression_dbm()
+        op1db[code] = sweep.codes[code].op1db_dbm()
         if op1db[code] is None:
-            reasons[name] = (f"gain never falls 1 dB below its small-signal value up to the "
-                             f"sweep top {model.top_dbm:.2f} dBm, code {code}")
+            reasons[name] = (f"gain never falls 1 dB below the AC gain "
+                             f"{sweep.codes[code].gain_db:.2f} dB up to the sweep top, "
+                             f"code {code}")
         else:
             figures[name] = op1db[code]
 
@@ -108,13 +111,17 @@ def compute(sweep, seed=SEED):
             figures["evm_pct"] = evm_pct(demodulate(output, signal),
                                          demodulate(signal.samples, signal))
 
-    # Agreement at the held-out point
-    held = sweep.holdout
-    try:
-        figures["agreement_db"] = abs(float(models[held.code].cw_output_dbm(held.pin_dbm))
-                                      - held.pout_dbm)
-    except ModelRangeError as error:
-        reasons["agreement_db"] = str(error)
+    # Agreement at the held-out points
+    for name, held in (("agreement_db", sweep.holdout),
+                       ("agreement_op1db_db", sweep.op1db_holdout)):
+        if held is None:
+            reasons[name] = f"code {OP1DB_CODE} never reaches 1 dB compression in the sweep"
+            continue
+        try:
+            figures[name] = abs(float(models[held.code].cw_output_dbm(held.pin_dbm))
+                                - held.pout_dbm)
+        except ModelRangeError as error:
+            reasons[name] = str(error)
     return figures, reasons
 
 

@@ -29,21 +29,32 @@ def watt_to_dbm(watt):
 # ------------------------------------------------------------------------------------------
 # Compression point from sweep points
 # ------------------------------------------------------------------------------------------
-def compression_point(pin_dbm, pout_dbm, small_signal_db=None):
-    """Output power in dBm at 1 dB gain compression, or None if the points never reach it."""
+def compression_crossing(pin_dbm, pout_dbm, small_signal_db):
+    """1 dB point as (index, fraction of the way to the next point), or None."""
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
     gain = pout - pin
-    reference = gain[0] if small_signal_db is None else small_signal_db
-    limit = reference - COMPRESSION_DB
+    limit = small_signal_db - COMPRESSION_DB
 
     if gain[0] <= limit:
-        return float(pout[0])
+        return 0, 0.0
     for index in range(1, len(gain)):
         if gain[index] <= limit:
             fraction = (gain[index - 1] - limit) / (gain[index - 1] - gain[index])
-            return float(pout[index - 1] + fraction * (pout[index] - pout[index - 1]))
+            return index - 1, float(fraction)
     return None
+
+
+def compression_point(pin_dbm, pout_dbm, small_signal_db):
+    """Output power in dBm where the gain is 1 dB below small_signal_db, or None."""
+    crossing = compression_crossing(pin_dbm, pout_dbm, small_signal_db)
+    if crossing is None:
+        return None
+    index, fraction = crossing
+    pout = np.asarray(pout_dbm, dtype=float)
+    if fraction == 0.0:
+        return float(pout[index])
+    return float(pout[index] + fraction * (pout[index + 1] - pout[index]))
 
 
 # ------------------------------------------------------------------------------------------
@@ -73,8 +84,10 @@ class PaModel:
 
     @classmethod
     def from_sweep(cls, code_sweep):
-        return cls(code_sweep.pin_dbm, code_sweep.pout_dbm, code_sweep.phase_deg,
-                   code_sweep.noise_dbm_hz, code_sweep.code)
+        """Model fitted to the sweep levels of a code that are not held out."""
+        kept = code_sweep.fitted
+        return cls(code_sweep.pin_dbm[kept], code_sweep.pout_dbm[kept],
+                   code_sweep.phase_deg[kept], code_sweep.noise_dbm_hz, code_sweep.code)
 
     def name(self):
         return f"code {self.code}" if self.code is not None else "the model"
@@ -104,9 +117,6 @@ class PaModel:
 
     def cw_output_dbm(self, pin_dbm):
         return np.asarray(pin_dbm, dtype=float) + self.gain_db(pin_dbm)
-
-    def compression_dbm(self):
-        return compression_point(self.pin_dbm, self.pout_dbm)
 
     # --------------------------------------------------------------------------------------
     # Envelope through the model

@@ -6,12 +6,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.pa import compression_crossing, compression_point
+
 HEADER         = "corner,code,point,level_db,pin_dbm,pout_dbm,phase_deg,gain_db,noise_dbm_hz"
 CODES          = (16, 8)
 COARSE_LEVELS  = (-20, -18, -16, -14, -12)
 FINE_START     = -10
 HOLDOUT_LEVEL  = -6
 HOLDOUT_CODE   = 16
+OP1DB_CODE     = 16
+POINTS         = ("sweep", "op1db", "holdout")
 LOWEST_TOP     = 0
 DRIVE_DBM      = 4.0
 PIN_TOLERANCE  = 0.05
@@ -31,6 +35,11 @@ class CodeSweep:
     pin_dbm: np.ndarray
     pout_dbm: np.ndarray
     phase_deg: np.ndarray
+    fitted: np.ndarray
+
+    def op1db_dbm(self):
+        """Output 1 dB compression point against the AC gain, from every sweep level."""
+        return compression_point(self.pin_dbm, self.pout_dbm, self.gain_db)
 
 
 @dataclass
@@ -48,6 +57,7 @@ class Sweep:
     corner: str
     codes: dict
     holdout: Holdout
+    op1db_holdout: Holdout | None
 
 
 def drive_dbm(gain_db):
@@ -59,6 +69,15 @@ def grid_levels(top_db):
     """Levels in dB relative to D that a sweep up to top_db must hold."""
     fine = [level for level in range(FINE_START, int(top_db) + 1) if level != HOLDOUT_LEVEL]
     return list(COARSE_LEVELS) + fine
+
+
+def op1db_level(level_db, pin_dbm, pout_dbm, gain_db):
+    """Sweep level nearest the output 1 dB point, or None if the sweep never reaches it."""
+    crossing = compression_crossing(pin_dbm, pout_dbm, gain_db)
+    if crossing is None:
+        return None
+    index, fraction = crossing
+    return level_db[index + 1] if fraction > 0.5 else level_db[index]
 
 
 # ------------------------------------------------------------------------------------------
@@ -98,7 +117,7 @@ def parse_row(fields, where, line):
         raise SweepError(f"{where}: code {code_text!r} is not an integer (garbled)") from None
     if code not in CODES:
         raise SweepError(f"{where}: unknown code {code} (garbled)")
-    if point not in ("sweep", "holdout"):
+    if point not in POINTS:
         raise SweepError(f"{where}: unknown point {point!r} (garbled)")
 
     names = ("level_db", "pin_dbm", "pout_dbm", "phase_deg", "gain_db", "noise_dbm_hz")
@@ -194,7 +213,7 @@ def check_code_rows(path, code, rows):
 
 
 def split_codes(path, rows):
-    sweep_rows = [row for row in rows if row.point == "sweep"]
+    sweep_rows = [row for row in rows if row.point != "holdout"]
     order = []
     for row in sweep_rows:
         if not order or order[-1] != row.code:
@@ -208,6 +227,10 @@ def split_codes(path, rows):
     if order != list(CODES):
         raise SweepError(f"{path}: code blocks come in the order {order}, not {list(CODES)}")
     return {code: [row for row in sweep_rows if row.code == code] for code in CODES}
+
+
+def holdout_of(row):
+    return Holdout(row.code, row.level_db, row.pin_dbm, row.pout_dbm, row.phase_deg)
 
 
 def pick_holdout(path, rows):
@@ -224,6 +247,38 @@ def pick_holdout(path, rows):
                          f"{row.level_db:g} dB, not code {HOLDOUT_CODE}, level "
                          f"{HOLDOUT_LEVEL} dB (garbled)")
     return row
+
+
+def pick_op1db(path, blocks):
+    """The op1db row of code 16, checked against the block's own 1 dB point."""
+    for code, code_rows in blocks.items():
+        marked = [row for row in code_rows if row.point == "op1db"]
+        if code != OP1DB_CODE and marked:
+            raise SweepError(f"{path} line {marked[0].line}: an op1db row of code {code}, "
+                             f"not {OP1DB_CODE} (garbled)")
+
+    code_rows = blocks[OP1DB_CODE]
+    marked = [row for row in code_rows if row.point == "op1db"]
+    if len(marked) > 1:
+        raise SweepError(f"{path} line {marked[1].line}: a second op1db row (garbled)")
+    nearest = op1db_level([row.level_db for row in code_rows],
+                          [row.pin_dbm for row in code_rows],
+                          [row.pout_dbm for row in code_rows], code_rows[0].gain_db)
+
+    # A sweep that never compresses has no such level, and its figures say so.
+    if nearest is None:
+        if marked:
+            raise SweepError(f"{path} line {marked[0].line}: an op1db row, but code "
+                             f"{OP1DB_CODE} never reaches 1 dB compression (garbled)")
+        return None
+    if not marked:
+        raise SweepError(f"{path}: no op1db row at level {nearest:g} dB, the level of code "
+                         f"{OP1DB_CODE} nearest its output 1 dB point (missing)")
+    if marked[0].level_db != nearest:
+        raise SweepError(f"{path} line {marked[0].line}: the op1db row is at level "
+                         f"{marked[0].level_db:g} dB, but the level nearest the output 1 dB "
+                         f"point is {nearest:g} dB (garbled)")
+    return marked[0]
 
 
 def read_sweep(path):
@@ -246,10 +301,12 @@ def read_sweep(path):
             level_db=np.array([row.level_db for row in code_rows]),
             pin_dbm=np.array([row.pin_dbm for row in code_rows]),
             pout_dbm=np.array([row.pout_dbm for row in code_rows]),
-            phase_deg=np.array([row.phase_deg for row in code_rows]))
+            phase_deg=np.array([row.phase_deg for row in code_rows]),
+            fitted=np.array([row.point == "sweep" for row in code_rows]))
 
     if abs(held.gain_db - codes[held.code].gain_db) > SAME_TOLERANCE:
         raise SweepError(f"{path} line {held.line}: the holdout row's gain_db differs from "
                          f"the sweep rows of code {held.code} (garbled)")
-    holdout = Holdout(held.code, held.level_db, held.pin_dbm, held.pout_dbm, held.phase_deg)
-    return Sweep(path=str(path), corner=corners[0], codes=codes, holdout=holdout)
+    knee = pick_op1db(path, blocks)
+    return Sweep(path=str(path), corner=corners[0], codes=codes, holdout=holdout_of(held),
+                 op1db_holdout=None if knee is None else holdout_of(knee))

@@ -5,6 +5,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,3 +39,13 @@ def signal():
 @pytest.fixture(scope="session")
 def good():
     return read_sweep(CASES / "sweep_good.csv")
+
+
+# ------------------------------------------------------------------------------------------
+# Rapp curves of tests/cases
+# ------------------------------------------------------------------------------------------
+def rapp_op1db(analytic, code, compression_db=1.0):
+    """Output power where a code's Rapp curve is compression_db below its small-signal gain."""
+    curve = analytic.RAPP[code]
+    ratio = (10 ** (compression_db * curve["smooth"] / 10) - 1) ** (1 / curve["smooth"])
+    return curve["psat_dbm"] + 10 * np.log10(ratio) - compression_db

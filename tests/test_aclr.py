@@ -85,7 +85,7 @@ def test_seed_spread_below_0_2_db():
 
 def test_sample_rate_is_high_enough(good):
     model = PaModel.from_sweep(good.codes[16])
-    target = model.compression_dbm() - 6.0
+    target = good.codes[16].op1db_dbm() - 6.0
     values = []
     for oversampling in (1, 4):
         signal = uplink_signal(slots=300, oversampling=oversampling)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from model.sweep import SweepError, grid_levels, read_sweep
+from model.sweep import SweepError, grid_levels, op1db_level, read_sweep
 
 # Rejected files and a part of the reason each must give
 REJECTED = [
@@ -27,6 +27,10 @@ REJECTED = [
     ("sweep_missing_level.csv",    "missing level -3 dB"),
     ("sweep_nonmonotonic.csv",     "not strictly increasing"),
     ("sweep_holdout_in_sweep.csv", "held-out level -6 dB"),
+    ("sweep_no_op1db.csv",         "no op1db row at level 1 dB"),
+    ("sweep_op1db_misplaced.csv",  "the level nearest the output 1 dB point is 1 dB"),
+    ("sweep_two_op1db.csv",        "a second op1db row"),
+    ("sweep_op1db_code8.csv",      "an op1db row of code 8"),
 ]
 
 
@@ -49,6 +53,9 @@ def test_good_file_reads(good):
     np.testing.assert_allclose(code16.pin_dbm, 4.0 - 13.82 + code16.level_db, atol=1e-9)
     assert (good.holdout.code, good.holdout.level_db) == (16, -6)
     assert good.holdout.pin_dbm == pytest.approx(4.0 - 13.82 - 6.0)
+    assert good.op1db_holdout.pin_dbm == pytest.approx(4.0 - 13.82 + 1.0)
+    assert np.count_nonzero(~good.codes[16].fitted) == 1
+    assert np.all(good.codes[8].fitted)
 
 
 def test_crlf_line_ends_read_the_same(cases, good):
@@ -56,6 +63,19 @@ def test_crlf_line_ends_read_the_same(cases, good):
     for code in (16, 8):
         np.testing.assert_array_equal(sweep.codes[code].pout_dbm, good.codes[code].pout_dbm)
     assert sweep.holdout == good.holdout
+    assert sweep.op1db_holdout == good.op1db_holdout
+
+
+@pytest.mark.parametrize("gains, gain_db, nearest", [
+    ((10.0, 9.8, 8.8, 8.0), 10.0, 2),     # 1 dB down 0.8 of the way from level 1 to 2
+    ((10.0, 9.2, 8.2, 8.0), 10.0, 1),     # 0.2 of the way
+    ((10.0, 9.8, 8.8, 8.0), 10.4, 1),     # 0.4 of the way against a higher AC gain
+    ((10.0, 9.8, 9.4, 9.2), 10.0, None),  # never 1 dB down
+])
+def test_level_nearest_the_1_db_point(gains, gain_db, nearest):
+    levels = [0, 1, 2, 3]
+    pin = np.array(levels) - 10.0
+    assert op1db_level(levels, pin, pin + np.array(gains), gain_db) == nearest
 
 
 def test_grid_leaves_out_the_holdout():

@@ -22,9 +22,12 @@ RAPP = {
     8:  dict(gain_db=7.91,  psat_dbm=3.0, smooth=2.0, phase_deg=165.0, ampm_deg=11.0,
              noise=-155.0),
 }
-COARSE  = [-20, -18, -16, -14, -12]
-HOLDOUT = -6
-FIELD   = {name: index for index, name in enumerate(HEADER.split(","))}
+COARSE     = [-20, -18, -16, -14, -12]
+HOLDOUT    = -6
+FIELD      = {name: index for index, name in enumerate(HEADER.split(","))}
+
+# gain_db column above the curve's own small-signal gain, in sweep_ac_step.csv
+AC_STEP_DB = 0.2
 
 
 def levels(top):
@@ -39,11 +42,11 @@ def wrap(degrees):
 # ------------------------------------------------------------------------------------------
 # Curves
 # ------------------------------------------------------------------------------------------
-def rapp(code, pin_dbm, psat_shift_db=0.0):
+def rapp(code, pin_dbm, psat_shift_db=0.0, gain_shift_db=0.0):
     """Output power in dBm and phase in degrees of the Rapp curve of a code."""
     curve = RAPP[code]
     psat = curve["psat_dbm"] + psat_shift_db
-    linear = pin_dbm + curve["gain_db"]
+    linear = pin_dbm + curve["gain_db"] + gain_shift_db
     ratio = 10.0 ** ((linear - psat) / 10.0)
     pout = linear - 10.0 / curve["smooth"] * math.log10(1.0 + ratio ** curve["smooth"])
     phase = curve["phase_deg"] + curve["ampm_deg"] * ratio / (1.0 + ratio)
@@ -68,11 +71,27 @@ def row(corner, code, point, level, shape):
             f"{curve['gain_db']:.4f},{curve['noise']:.2f}")
 
 
+def knee(rows):
+    """Level of rows nearest their output 1 dB point against the gain_db column, or None."""
+    fields = [line.split(",") for line in rows]
+    gains = [float(item[FIELD["pout_dbm"]]) - float(item[FIELD["pin_dbm"]]) for item in fields]
+    limit = float(fields[0][FIELD["gain_db"]]) - 1.0
+    for index in range(1, len(gains)):
+        if gains[index] <= limit:
+            fraction = (gains[index - 1] - limit) / (gains[index - 1] - gains[index])
+            return int(fields[index if fraction > 0.5 else index - 1][FIELD["level_db"]])
+    return None
+
+
 def sweep_rows(tops=None, shape=rapp):
+    """Sweep rows of codes 16 and 8, the level of code 16 nearest op1db marked, holdout last."""
     tops = tops or {16: 6, 8: 6}
     rows = []
     for code in (16, 8):
-        rows += [row("tt", code, "sweep", level, shape) for level in levels(tops[code])]
+        block = [row("tt", code, "sweep", level, shape) for level in levels(tops[code])]
+        if code == 16 and knee(block) is not None:
+            block = changed(block, code, knee(block), "point", "op1db")
+        rows += block
     rows.append(row("tt", 16, "holdout", HOLDOUT, shape))
     return rows
 
@@ -85,10 +104,10 @@ def write(folder, name, comment, rows, final_newline=True, newline="\n"):
 
 
 def find(rows, code, level):
-    """Index of the sweep row of a code at a level."""
+    """Index of the sweep or op1db row of a code at a level."""
     for index, line in enumerate(rows):
         fields = line.split(",")
-        if fields[1] == str(code) and fields[2] == "sweep" and fields[3] == str(level):
+        if fields[1] == str(code) and fields[2] != "holdout" and fields[3] == str(level):
             return index
     raise KeyError(f"no sweep row of code {code} at level {level}")
 
@@ -116,6 +135,8 @@ def main(folder=HERE):
     cases += [
         ("sweep_good.csv", "Rapp AM/AM (p = 2) with Saleh-type AM/PM, codes 16 and 8, top +6 dB",
          good),
+        ("sweep_ac_step.csv", "Rapp curve with its small-signal gain 0.2 dB below gain_db",
+         sweep_rows(shape=lambda code, pin: rapp(code, pin, gain_shift_db=-AC_STEP_DB))),
         ("sweep_uncompressed.csv", "Rapp curve with Psat 12 dB higher, never 1 dB compressed",
          sweep_rows(shape=lambda code, pin: rapp(code, pin, psat_shift_db=12.0))),
         ("sweep_low_top.csv", "Rapp curve, code 16 swept only up to +3 dB",
@@ -150,6 +171,20 @@ def main(folder=HERE):
          changed(good, 8, 3, "code", "12")),
         ("sweep_pin_mismatch.csv", "sweep_good.csv with one pin 0.2 dB above D + level",
          changed(good, 16, -1, "pin_dbm", f"{pin:.4f}")),
+    ]
+
+    # Level nearest op1db not held out, or held out wrongly
+    knee16 = knee([line for line in good if line.split(",")[1] == "16"])
+    unmarked = changed(good, 16, knee16, "point", "sweep")
+    cases += [
+        ("sweep_no_op1db.csv", "sweep_good.csv with its op1db row written as a sweep row",
+         unmarked),
+        ("sweep_op1db_misplaced.csv", "sweep_good.csv with the op1db row one level too high",
+         changed(unmarked, 16, knee16 + 1, "point", "op1db")),
+        ("sweep_two_op1db.csv", "sweep_good.csv with a second op1db row one level higher",
+         changed(good, 16, knee16 + 1, "point", "op1db")),
+        ("sweep_op1db_code8.csv", "sweep_good.csv with an op1db row of code 8",
+         changed(good, 8, knee16, "point", "op1db")),
     ]
 
     # Missing and out-of-order levels
