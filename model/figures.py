@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from model.measure import evm_pct, signal_aclr_dbc
+from model.measure import evm_pct, signal_aclr_dbc, signal_evm_pct
 from model.pa import ModelRangeError, PaModel, dbm_to_watt, watt_to_dbm
 from model.signal import SEED, demodulate, papr_db, uplink_signal
 from model.sweep import OP1DB_CODE, SweepError, read_sweep
@@ -23,8 +23,8 @@ ORDER = [
     "aclr1_dbc",              "aclr1_8cells_dbc",       "evm_pct",
     "agreement_db",           "agreement_op1db_db",     "op1db_dbm",
     "op1db_8cells_dbm",       "signal_aclr_dbc",        "signal_papr_db",
-    "fit_residual_db",        "fit_residual_deg",       "aclr1_peak_dbm",
-    "aclr1_peak_8cells_dbm",
+    "signal_evm_pct",         "fit_residual_db",        "fit_residual_deg",
+    "aclr1_peak_dbm",         "aclr1_peak_8cells_dbm",
 ]
 REQUIRED        = ("aclr1_dbc", "agreement_db")
 SUFFIX          = {16: "", 8: "_8cells"}
@@ -60,6 +60,7 @@ def compute(sweep, seed=SEED):
     rate = signal.sample_rate
     figures["signal_aclr_dbc"] = signal_aclr_dbc(signal.samples, rate)
     figures["signal_papr_db"] = papr_db(signal.samples)
+    figures["signal_evm_pct"] = signal_evm_pct(signal.samples, signal)
 
     # Fit quality
     figures["fit_residual_db"] = max(model.residual_db for model in models.values())

@@ -4,6 +4,8 @@
 import numpy as np
 from scipy.signal import welch
 
+from model.signal import demodulate
+
 CHANNEL_HZ     = 180e3
 ADJACENT_HZ    = 200e3
 
@@ -54,3 +56,8 @@ def evm_pct(symbols, reference):
     gain = np.vdot(measured, reference) / np.vdot(measured, measured)
     error = gain * measured - reference
     return float(100.0 * np.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(reference) ** 2)))
+
+
+def signal_evm_pct(samples, signal):
+    """EVM in percent of samples against the ideal QPSK points of signal, demodulated."""
+    return evm_pct(demodulate(samples, signal), signal.symbols)

@@ -70,18 +70,25 @@ def filter_circular(samples, taps):
 # ------------------------------------------------------------------------------------------
 def uplink_signal(seed=SEED, slots=SLOTS, oversampling=1, shaped=True):
     """12-tone QPSK SC-FDMA signal at unit average power, shaped unless shaped is False."""
+    rng = np.random.default_rng(seed)
+    bits = rng.integers(0, 2, size=(slots * len(SLOT_CP), SUBCARRIERS, 2))
+    symbols = ((1 - 2 * bits[..., 0]) + 1j * (1 - 2 * bits[..., 1])) / np.sqrt(2)
+    return modulate(symbols, oversampling, shaped)
+
+
+def modulate(symbols, oversampling=1, shaped=True):
+    """SC-FDMA signal of whole slots of 12-point symbol rows, at unit average power."""
+    symbols = np.asarray(symbols)
+    if symbols.ndim != 2 or symbols.shape[1] != SUBCARRIERS or \
+            len(symbols) % len(SLOT_CP) != 0:
+        raise ValueError(f"symbols of shape {symbols.shape} are not whole slots of "
+                         f"{len(SLOT_CP)} rows of {SUBCARRIERS}")
     fft_size = BASE_FFT * oversampling
     sample_rate = BASE_RATE * oversampling
-    cyclic_prefix = np.tile(np.array(SLOT_CP) * oversampling, slots)
-    count = len(cyclic_prefix)
-
-    # QPSK symbols
-    rng = np.random.default_rng(seed)
-    bits = rng.integers(0, 2, size=(count, SUBCARRIERS, 2))
-    symbols = ((1 - 2 * bits[..., 0]) + 1j * (1 - 2 * bits[..., 1])) / np.sqrt(2)
+    cyclic_prefix = np.tile(np.array(SLOT_CP) * oversampling, len(symbols) // len(SLOT_CP))
 
     # DFT spreading and subcarrier mapping
-    grid = np.zeros((count, fft_size), dtype=complex)
+    grid = np.zeros((len(symbols), fft_size), dtype=complex)
     grid[:, subcarrier_bins(fft_size)] = np.fft.fft(symbols, axis=1) / np.sqrt(SUBCARRIERS)
     body = np.fft.ifft(grid, axis=1) * fft_size
 
@@ -102,9 +109,11 @@ def uplink_signal(seed=SEED, slots=SLOTS, oversampling=1, shaped=True):
 # ------------------------------------------------------------------------------------------
 def demodulate(samples, signal):
     """Symbols of samples laid out as signal, through CP removal, FFT and a 12-point IDFT."""
+    ends = np.cumsum(signal.cyclic_prefix + signal.fft_size)
+    if len(samples) != ends[-1]:
+        raise ValueError(f"{len(samples)} samples, where the signal has {ends[-1]}")
     shift = half_spacing_shift(len(samples), signal.sample_rate)
     samples = np.asarray(samples) * np.conj(shift)
-    ends = np.cumsum(signal.cyclic_prefix + signal.fft_size)
     starts = ends - signal.fft_size
     body = np.stack([samples[start:end] for start, end in zip(starts, ends)])
     tones = np.fft.fft(body, axis=1)[:, subcarrier_bins(signal.fft_size)] / signal.fft_size

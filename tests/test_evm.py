@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from model.measure import evm_pct
-from model.signal import demodulate, uplink_signal
+from model.measure import evm_pct, signal_evm_pct
+from model.signal import demodulate, modulate, uplink_signal
 
 QPSK = np.array([1 + 1j, 1 - 1j, -1 + 1j, -1 - 1j]) / np.sqrt(2)
 
@@ -57,3 +57,30 @@ def test_a_symbol_slip_is_caught(signal):
     reference = demodulate(signal.samples, signal)
     slipped = demodulate(np.roll(signal.samples, 137), signal)
     assert evm_pct(slipped, reference) > 50.0
+
+
+# ------------------------------------------------------------------------------------------
+# Test signal against the ideal QPSK points
+# ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [0.1, -0.05j, 0.2 - 0.1j])
+def test_signal_evm_of_a_known_offset(offset):
+    # Ten slots of balanced QPSK, offset before the modulator, come back through the
+    # demodulator offset on every symbol.
+    points = np.tile(QPSK, (70, 3))
+    ideal = modulate(points, shaped=False)
+    offset_signal = modulate(points + offset, shaped=False)
+    expected = 100.0 * abs(offset) / np.sqrt(1.0 + abs(offset) ** 2)
+    assert signal_evm_pct(offset_signal.samples, ideal) == pytest.approx(expected, rel=1e-9)
+    assert signal_evm_pct(ideal.samples, ideal) < 1e-9
+
+
+def test_signal_evm_floor_of_the_shaped_signal(signal):
+    # The shaping filter spans about four symbols, far longer than the cyclic prefix.
+    assert 5.0 < signal_evm_pct(signal.samples, signal) < 6.0
+
+
+def test_signal_evm_of_the_wrong_length_fails(signal):
+    with pytest.raises(ValueError, match="samples, where the signal has"):
+        signal_evm_pct(signal.samples[:-1], signal)
+    with pytest.raises(ValueError, match="not whole slots"):
+        modulate(np.tile(QPSK, (6, 3)))

@@ -14,7 +14,8 @@ from model.sweep import read_sweep
 
 FIGURES = ["aclr1_dbc", "aclr1_8cells_dbc", "evm_pct", "agreement_db", "agreement_op1db_db",
            "op1db_dbm", "op1db_8cells_dbm", "signal_aclr_dbc", "signal_papr_db",
-           "fit_residual_db", "fit_residual_deg", "aclr1_peak_dbm", "aclr1_peak_8cells_dbm"]
+           "signal_evm_pct", "fit_residual_db", "fit_residual_deg", "aclr1_peak_dbm",
+           "aclr1_peak_8cells_dbm"]
 
 
 def run_figures(path):
@@ -193,6 +194,7 @@ def test_good_sweep_figures(good, analytic):
     assert -45.0 < figures["aclr1_dbc"] < -33.0
     assert figures["aclr1_8cells_dbc"] < -33.0
     assert 0.5 < figures["evm_pct"] < 10.0
+    assert 5.0 < figures["signal_evm_pct"] < 6.0
 
 
 def test_command_line_prints_figures(cases):
