@@ -9,7 +9,7 @@ import numpy as np
 from model.measure import evm_pct, signal_aclr_dbc, signal_evm_pct
 from model.pa import ModelRangeError, PaModel, dbm_to_watt, watt_to_dbm
 from model.signal import SEED, demodulate, papr_db, uplink_signal
-from model.sweep import OP1DB_CODE, SweepError, read_sweep
+from model.sweep import OP1DB_CODE, SweepError, drive_dbm, read_sweep
 
 ACLR_BACKOFF_DB = 6.0
 EVM_BACKOFF_DB  = 3.0
@@ -24,7 +24,7 @@ ORDER = [
     "agreement_db",           "agreement_op1db_db",     "op1db_dbm",
     "op1db_8cells_dbm",       "signal_aclr_dbc",        "signal_papr_db",
     "signal_evm_pct",         "fit_residual_db",        "fit_residual_deg",
-    "aclr1_peak_dbm",         "aclr1_peak_8cells_dbm",
+    "aclr1_peak_dbm",         "aclr1_peak_8cells_dbm",  "evm_peak_db",
 ]
 REQUIRED        = ("aclr1_dbc", "agreement_db")
 SUFFIX          = {16: "", 8: "_8cells"}
@@ -96,21 +96,26 @@ def compute(sweep, seed=SEED):
         figures[name] = signal_aclr_dbc(model.apply(x), rate)
         figures[peak] = float(watt_to_dbm(np.max(np.abs(x) ** 2)))
 
-    # EVM at 3 dB below compression, with the output noise
+    # EVM at 3 dB below compression, with the output noise, and the envelope's peak input
+    # there above the compression drive
     model = models[EVM_CODE]
     if op1db[EVM_CODE] is None:
         reasons["evm_pct"] = f"code {EVM_CODE} never reaches 1 dB compression in the sweep"
+        reasons["evm_peak_db"] = reasons["evm_pct"]
     else:
         try:
             level = model.drive_for_output(signal.samples, op1db[EVM_CODE] - EVM_BACKOFF_DB)
         except ModelRangeError as error:
             reasons["evm_pct"] = str(error)
+            reasons["evm_peak_db"] = reasons["evm_pct"]
         else:
             rng = np.random.default_rng((seed, NOISE_STREAM))
             x = signal.samples * np.sqrt(dbm_to_watt(level))
             output = model.apply(x, rate, rng)
             figures["evm_pct"] = evm_pct(demodulate(output, signal),
                                          demodulate(signal.samples, signal))
+            figures["evm_peak_db"] = float(watt_to_dbm(np.max(np.abs(x) ** 2))
+                                           - drive_dbm(sweep.codes[EVM_CODE].gain_db))
 
     # Agreement at the held-out points
     for name, held in (("agreement_db", sweep.holdout),

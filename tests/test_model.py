@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, rapp_op1db
+from conftest import ROOT, rapp_evm_peak_db, rapp_op1db
 from model.figures import ORDER, compute
 from model.pa import ModelRangeError, PaModel, compression_point, dbm_to_watt
 from model.sweep import read_sweep
@@ -15,7 +15,7 @@ from model.sweep import read_sweep
 FIGURES = ["aclr1_dbc", "aclr1_8cells_dbc", "evm_pct", "agreement_db", "agreement_op1db_db",
            "op1db_dbm", "op1db_8cells_dbm", "signal_aclr_dbc", "signal_papr_db",
            "signal_evm_pct", "fit_residual_db", "fit_residual_deg", "aclr1_peak_dbm",
-           "aclr1_peak_8cells_dbm"]
+           "aclr1_peak_8cells_dbm", "evm_peak_db"]
 
 
 def run_figures(path):
@@ -122,6 +122,7 @@ def test_no_compression_point(cases):
     assert "model: op1db_dbm not printed: gain never falls 1 dB" in result.stdout
     assert "model: aclr1_dbc not printed" in result.stdout
     assert "model: agreement_op1db_db not printed: code 16 never reaches" in result.stdout
+    assert "model: evm_peak_db not printed: code 16 never reaches" in result.stdout
 
 
 # ------------------------------------------------------------------------------------------
@@ -197,6 +198,13 @@ def test_good_sweep_figures(good, analytic):
     assert 5.0 < figures["signal_evm_pct"] < 6.0
 
 
+def test_evm_peak_above_the_drive(good, analytic, signal):
+    # Against the peak straight from the Rapp curve; D is -9.82 dBm, so a sign slip on D
+    # moves the figure by 19.6 dB, and a doubled PAPR by more than 6 dB.
+    figures, _ = compute(good)
+    assert figures["evm_peak_db"] == pytest.approx(rapp_evm_peak_db(analytic, signal), abs=0.1)
+
+
 def test_command_line_prints_figures(cases):
     result = run_figures(cases / "sweep_good.csv")
     assert result.returncode == 0
@@ -210,6 +218,7 @@ def test_command_line_reports_a_figure_out_of_range(cases):
     result = run_figures(cases / "sweep_low_top.csv")
     assert result.returncode == 0
     assert "model: evm_pct not printed: envelope peak" in result.stdout
+    assert "model: evm_peak_db not printed: envelope peak" in result.stdout
     assert "aclr1_dbc = " in result.stdout
     assert "agreement_op1db_db = " in result.stdout
 

@@ -5,8 +5,8 @@ import math
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 
+from conftest import rapp_evm_peak_db
 from model.plan import sweep_top_db
 
 
@@ -17,30 +17,9 @@ def coarse_points(analytic, levels, code=16):
     return pin, pout, (phase + 180.0) % 360.0 - 180.0, gain_db
 
 
-def analytic_top(analytic, signal, code=16):
-    """Top level straight from the Rapp curve, without fit or sweep points."""
-    curve = analytic.RAPP[code]
-    ratio = (10 ** (curve["smooth"] / 10) - 1) ** (1 / curve["smooth"])
-    op1db = curve["psat_dbm"] + 10 * np.log10(ratio) - 1.0
-    power = np.abs(signal.samples) ** 2
-    with np.errstate(divide="ignore"):
-        level_db = 10 * np.log10(power)
-
-    def excess(average):
-        pin = level_db + average
-        linear = pin + curve["gain_db"]
-        shrink = 10 / curve["smooth"] * np.log10(
-            1 + 10 ** ((linear - curve["psat_dbm"]) / 10 * curve["smooth"]))
-        return average + 10 * np.log10(np.mean(power * 10 ** ((linear - shrink - pin) / 10))) \
-            - (op1db - 3.0)
-
-    average = brentq(excess, -40.0, 0.0)
-    return average + np.max(level_db) + 2.0 - (4.0 - curve["gain_db"])
-
-
 @pytest.mark.parametrize("levels", [range(-20, 12, 2), (-4, 0, 4, 8, 12, 16)])
 def test_top_from_coarse_points(analytic, signal, levels):
-    expected = analytic_top(analytic, signal)
+    expected = rapp_evm_peak_db(analytic, signal) + 2.0
     assert 0.2 < expected - math.floor(expected) < 0.8
     top = sweep_top_db(*coarse_points(analytic, levels))
     assert isinstance(top, int)
