@@ -9,8 +9,9 @@ from model.signal import demodulate
 CHANNEL_HZ     = 180e3
 ADJACENT_HZ    = 200e3
 
-# Welch segments of 2048 samples at 1.92 MHz give 937.5 Hz bins. With the Blackman-Harris
-# window a tone leaks less than -110 dBc into a channel 20 kHz away.
+# Welch segments of 2048 samples at 1.92 MHz give 937.5 Hz bins. The Blackman-Harris window's
+# sidelobes leak the main channel into the adjacent ones, so ACLR1 reads no lower than about
+# -106.5 dBc for the test signal, whose true ACLR1 is near -123 dBc.
 WINDOW         = "blackmanharris"
 SEGMENT_S      = 2048 / 1.92e6
 
