@@ -440,9 +440,17 @@ settle_drift_db (0.002-0.006 dB in run M3, `signoff run signoff/erdix.toml --onl
 
 The top of each code's sweep comes from its coarse pass: the model, fitted to the coarse points,
 finds the drive at which the test signal's average output is 3 dB below the 1 dB point, and the
-top is the whole dB at least 2 dB above the signal's highest peak there (D + 11 to D + 12 dB for
-code 16 in run M3). The D - 6 dB point is left out of the sweep and simulated on its own, so
-the agreement row compares the model with a transistor result that it was not fitted to.
+top is the whole dB at least 2 dB above the signal's highest peak there, as the coarse fit
+places it (D + 11 to D + 12 dB for code 16 in run M3). The D - 6 dB point is left out of the
+sweep and simulated on its own, so the agreement row compares the model with a transistor
+result that it was not fitted to.
+
+At D - 6 dB the stage is still almost linear (0.03 dB compressed at tt in the runs of 9.4), so
+a second point is held out where it compresses. The level of code 16 nearest its output 1 dB
+point stays in the staircase, and the bench marks it op1db in the sweep file once the sweep is
+measured. The fit leaves it out, and its knots stay about 3 dB apart across the gap. The 1 dB
+point itself is still read from every level, because it is a measurement of the sweep and not
+of the fit.
 
 The output noise density is the `.noise` spectrum at v(out) at 1.9 GHz with the 50 ohm source
 and a noiseless load, as power into the 50 ohm load. The sparse solver is used in that deck,
@@ -452,13 +460,13 @@ ngspice has no periodic noise analysis, so this is the small-signal noise at the
 point, an estimate that ignores noise folded by the large signal.
 
 The sweep file `sweep.csv`, in the run folder, is the model's only input. Its columns are
-listed below. Rows of code 16 come first, then those of code 8, then the held-out row.
+listed below. Rows of code 16 come first, then those of code 8, then the D - 6 dB row.
 
 | Column | Contents |
 |---|---|
 | corner | the corner's name |
 | code | 16 or 8 |
-| point | sweep, or holdout for the D - 6 dB run |
+| point | sweep, op1db for the level of code 16 nearest its output 1 dB point, or holdout for the D - 6 dB run |
 | level_db | the level above D(N) |
 | pin_dbm | available input power |
 | pout_dbm | fundamental power into the 50 ohm load |
@@ -469,7 +477,10 @@ listed below. Rows of code 16 come first, then those of code 8, then the held-ou
 `model/sweep.py` reads it and stops with a message on a file that is truncated (no final
 newline, a short row, a missing code or held-out row), garbled (a field that is not a number,
 an unknown code or point, an input power that does not match its level), has a missing level or
-a level column that does not rise.
+a level column that does not rise. It also recomputes the 1 dB point of code 16 and stops when
+the op1db row is missing, doubled, on code 8 or not at the level nearest that point. A sweep of
+code 16 that never reaches 1 dB compression has no op1db row, and the figures that need one
+are not printed.
 
 ### 9.2 Equations
 
@@ -485,29 +496,45 @@ that level hold, and above the top level the model is not defined. The noise n i
 Gaussian noise of power N fs, with N the output noise density and fs the sample rate, from a
 seeded generator.
 
-The output 1 dB compression point op1db is read from the sweep points: the output power where
-the gain has fallen 1 dB below that of the lowest level, interpolated between the two points
-that bracket it. The compression row's drive D is only about 0.2 dB into compression at tt.
+The output 1 dB compression point op1db is read from every sweep level, the op1db level
+included: the output power where the gain has fallen 1 dB below G(N), the `.ac` gain,
+interpolated between the two levels that bracket it. In the tt run of 9.4 the lowest level's
+gain lies 0.007 dB above G(16), and taking G(16) as the reference moves op1db by 0.009 dB. The
+compression row's drive D is only about 0.2 dB into compression at tt.
 
 ### 9.3 Test signal
 
 The test signal is the NB-IoT 12-tone uplink: 12 subcarriers at 15 kHz, QPSK, DFT-spread
 (SC-FDMA), with the normal cyclic prefix at 1.92 MHz (128-point IFFT), centred on the carrier.
 It is 1000 slots (0.5 s) long from a fixed seed and is shaped by a linear-phase Kaiser low-pass
-filter (pass edge 90 kHz, stop edge 110 kHz, 90 dB), applied circularly. Its own ACLR1 is
--106.5 dBc, and its PAPR at the 0.01 % point is 6.58 dB, against the 6.2 dB estimated for this
-profile in the reference thesis on a single-stage CMOS PA for NB-IoT (section 4.4, Table 4).
+filter (pass edge 90 kHz, stop edge 110 kHz, 90 dB), applied circularly. Its own ACLR1 reads
+-106.5 dBc, the floor of the Welch PSD below, against about -123 dBc from one periodogram of
+the whole signal. Its PAPR at the 0.01 % point is 6.58 dB, against the 6.2 dB estimated for
+this profile in the reference thesis on a single-stage CMOS PA for NB-IoT (section 4.4,
+Table 4).
 Between seeds, ACLR1 of a distorted copy moves by about 0.05 dB.
 
 ### 9.4 Figures
 
 ACLR1 is taken from a Welch PSD (Blackman-Harris window, 2048-sample segments, half overlap) as
 the power in the 180 kHz channel centred 200 kHz from the carrier over that in the 180 kHz main
-channel, the worse of the two sides. EVM demodulates the output and the undistorted input in
-the same way (cyclic prefix removed, FFT, the 12 subcarriers, 12-point IDFT), fits one complex
-gain by least squares, and gives the RMS error over the RMS of the reference, so the shaping
-filter alone gives 0 %. The drive for a target average output is found by a root search on the
-model without noise. The figures are listed below.
+channel, the worse of the two sides. The window's sidelobes leak the main channel into the
+adjacent ones, so ACLR1 reads no lower than about -106.5 dBc for the test signal. EVM
+demodulates the output and the undistorted input in the same way (cyclic prefix removed, FFT,
+the 12 subcarriers, 12-point IDFT), fits one complex gain by least squares, and gives the RMS
+error over the RMS of the reference, so the shaping filter alone gives 0 %. The drive for a
+target average output is found by a root search on the model without noise.
+
+The shaping filter spans about four symbols, far longer than the cyclic prefix, so the
+undistorted signal is itself about 5.4 % from the ideal QPSK points, and a wider filter trades
+this against the signal's own ACLR1. EVM therefore stays against the undistorted signal, and
+this floor is printed beside it as signal_evm_pct, through the same demodulation but against
+the ideal points.
+
+The compression bench takes its stress figures at a full-swing drive of D + 12 dB for code 16,
+which must lie at least 2 dB above the highest envelope peak of the model's operating points.
+The highest of these is the EVM point's, printed as evm_peak_db above D(16), and the project
+row evm_peak requires 10 dB or less at every corner. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
@@ -515,15 +542,38 @@ model without noise. The figures are listed below.
 | aclr1_8cells_dbc | code 8, average output op1db_8cells_dbm - 6 dB |
 | evm_pct | code 16, average output op1db_dbm - 3 dB, with the output noise |
 | agreement_db | \|model - transistor\| output power at the held-out D - 6 dB |
+| agreement_op1db_db | \|model - transistor\| output power at the op1db level, held out of the fit |
 | op1db_dbm, op1db_8cells_dbm | output 1 dB compression point of code 16 and code 8 |
 | signal_aclr_dbc, signal_papr_db | the undistorted signal's own ACLR1 and its PAPR |
+| signal_evm_pct | the undistorted signal's EVM against the ideal QPSK points |
 | fit_residual_db, fit_residual_deg | largest AM/AM and AM/PM fit residuals of both codes |
 | aclr1_peak_dbm, aclr1_peak_8cells_dbm | available input at the envelope's peak at each ACLR1 drive |
+| evm_peak_db | available input at the envelope's peak at the EVM drive, above D(16) |
 | offgate_peak_8cells_v | peak of an off unit's gate at code 8, in the first sweep level at or above that peak |
 | icore_ma | DC current into rfout at code 16, at the operating point of the noise deck |
 | noise_dbm_hz, noise_term_pct | output noise density at code 16, and the termination's share of it |
 | sweep_top_db, sweep_top_8cells_db | top of each code's sweep above D |
 | settle_drift_db, sweep_cpu_min | largest drift within a window, and the CPU time of the bench's ngspice runs |
+
+The model bench was run once at each corner on 2026-12-21, one corner a run
+(`signoff sim signoff/erdix.toml model --corner CORNER --samples 0`, array extracted, the other
+blocks schematic). The figures that changed are listed below. signal_evm_pct is 5.43 % at every
+corner, since the signal does not depend on the corner.
+
+| Corner | agreement_op1db_db | op1db_dbm | evm_pct | evm_peak_db |
+|---|---|---|---|---|
+| tt | 0.003 dB | +9.13 dBm | 2.85 % | 9.99 dB |
+| ss_cold | 0.017 dB | +7.28 dBm | 2.44 % | 8.20 dB |
+| ss_hot | 0.005 dB | +7.75 dBm | 2.89 % | 8.59 dB |
+| ff_cold | 0.002 dB | +9.65 dBm | 2.57 % | 10.55 dB |
+| ff_hot | 0.011 dB | +9.70 dBm | 2.83 % | 10.54 dB |
+| tt_hot_lowres | 0.012 dB | +7.72 dBm | 2.94 % | 8.52 dB |
+
+The evm_peak row is missed at ff_cold and ff_hot, where a drive of D + 12 dB lies only 1.45 dB
+above the EVM point's peak. The coarse pass reads op1db up to 0.8 dB low from its 4 dB levels
+(+8.35 dBm against +9.13 dBm at tt, +9.06 against +9.70 dBm at ff_hot), so at those two
+corners the sweep's top also lies only 1.45 dB above that peak, which still stays inside the
+sweep.
 
 When the envelope at an operating point reaches above the sweep's top, the figure that needs
 it is not printed and the bench prints the reason. The bench fails only when aclr1_dbc or
