@@ -280,6 +280,13 @@ def main():
     print(model.stdout, end="")
     print(model.stderr, end="", file=sys.stderr)
 
+    # sweep top against the envelope peak at the EVM point
+    found = re.search(r"^evm_peak_db = (\S+)$", model.stdout, re.M)
+    if found:
+        print(f"sweep_margin_db = {tops[16] - float(found.group(1)):.3f}")
+    else:
+        print("model: sweep_margin_db not printed: no EVM operating point")
+
     # off gate at the top of the code-8 envelope, from the first level at or above it
     found = re.search(r"^aclr1_peak_8cells_dbm = (\S+)$", model.stdout, re.M)
     if found:

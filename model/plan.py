@@ -10,7 +10,11 @@ from model.signal import uplink_signal
 from model.figures import EVM_BACKOFF_DB
 from model.sweep import drive_dbm
 
-PEAK_MARGIN_DB = 2.0
+PEAK_MARGIN_DB   = 2.0
+
+# The coarse pass reads the 1 dB point up to 0.8 dB low, interpolating across its 4 dB levels,
+# and the peak it predicts is low by as much, so the top gets this much more.
+COARSE_ERROR_DB  = 1.0
 
 
 def sweep_top_db(pin_dbm, pout_dbm, phase_deg, gain_db):
@@ -33,4 +37,5 @@ def sweep_top_db(pin_dbm, pout_dbm, phase_deg, gain_db):
     peak_db = 10.0 * math.log10(np.max(power) / np.mean(power))
     average = model.drive_for_output(signal, op1db - EVM_BACKOFF_DB)
 
-    return math.ceil(average + peak_db + PEAK_MARGIN_DB - drive_dbm(gain_db))
+    top = average + peak_db + PEAK_MARGIN_DB + COARSE_ERROR_DB - drive_dbm(gain_db)
+    return math.ceil(top)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import rapp_evm_peak_db
-from model.plan import sweep_top_db
+from model.plan import COARSE_ERROR_DB, PEAK_MARGIN_DB, sweep_top_db
 
 
 def coarse_points(analytic, levels, code=16):
@@ -19,7 +19,7 @@ def coarse_points(analytic, levels, code=16):
 
 @pytest.mark.parametrize("levels", [range(-20, 12, 2), (-4, 0, 4, 8, 12, 16)])
 def test_top_from_coarse_points(analytic, signal, levels):
-    expected = rapp_evm_peak_db(analytic, signal) + 2.0
+    expected = rapp_evm_peak_db(analytic, signal) + PEAK_MARGIN_DB + COARSE_ERROR_DB
     assert 0.2 < expected - math.floor(expected) < 0.8
     top = sweep_top_db(*coarse_points(analytic, levels))
     assert isinstance(top, int)

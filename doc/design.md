@@ -440,8 +440,11 @@ settle_drift_db (0.002-0.006 dB in run M3, `signoff run signoff/erdix.toml --onl
 
 The top of each code's sweep comes from its coarse pass: the model, fitted to the coarse points,
 finds the drive at which the test signal's average output is 3 dB below the 1 dB point, and the
-top is the whole dB at least 2 dB above the signal's highest peak there, as the coarse fit
-places it (D + 11 to D + 12 dB for code 16 in run M3). The D - 6 dB point is left out of the
+top is the whole dB at least 3 dB above the signal's highest peak there, as the coarse fit
+places it. Of these 3 dB, 2 dB are the margin that the sweep keeps above the peak, and 1 dB
+covers the coarse pass itself, which reads the 1 dB point up to 0.8 dB low from its 4 dB levels
+(+8.35 dBm against +9.13 dBm at tt). The bench prints the margin that the sweep really kept as
+sweep_margin_db, and the project row sweep_margin requires at least 2 dB. The D - 6 dB point is left out of the
 sweep and simulated on its own, so the agreement row compares the model with a transistor
 result that it was not fitted to.
 
@@ -531,10 +534,10 @@ this against the signal's own ACLR1. EVM therefore stays against the undistorted
 this floor is printed beside it as signal_evm_pct, through the same demodulation but against
 the ideal points.
 
-The compression bench takes its stress figures at a full-swing drive of D + 12 dB for code 16,
+The compression bench takes its stress figures at a full-swing drive of D + 13 dB for code 16,
 which must lie at least 2 dB above the highest envelope peak of the model's operating points.
 The highest of these is the EVM point's, printed as evm_peak_db above D(16), and the project
-row evm_peak requires 10 dB or less at every corner. The figures are listed below.
+row evm_peak requires 11 dB or less at every corner. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
@@ -553,27 +556,8 @@ row evm_peak requires 10 dB or less at every corner. The figures are listed belo
 | icore_ma | DC current into rfout at code 16, at the operating point of the noise deck |
 | noise_dbm_hz, noise_term_pct | output noise density at code 16, and the termination's share of it |
 | sweep_top_db, sweep_top_8cells_db | top of each code's sweep above D |
+| sweep_margin_db | sweep_top_db less evm_peak_db |
 | settle_drift_db, sweep_cpu_min | largest drift within a window, and the CPU time of the bench's ngspice runs |
-
-The model bench was run once at each corner on 2026-12-21, one corner a run
-(`signoff sim signoff/erdix.toml model --corner CORNER --samples 0`, array extracted, the other
-blocks schematic). The figures that changed are listed below. signal_evm_pct is 5.43 % at every
-corner, since the signal does not depend on the corner.
-
-| Corner | agreement_op1db_db | op1db_dbm | evm_pct | evm_peak_db |
-|---|---|---|---|---|
-| tt | 0.003 dB | +9.13 dBm | 2.85 % | 9.99 dB |
-| ss_cold | 0.017 dB | +7.28 dBm | 2.44 % | 8.20 dB |
-| ss_hot | 0.005 dB | +7.75 dBm | 2.89 % | 8.59 dB |
-| ff_cold | 0.002 dB | +9.65 dBm | 2.57 % | 10.55 dB |
-| ff_hot | 0.011 dB | +9.70 dBm | 2.83 % | 10.54 dB |
-| tt_hot_lowres | 0.012 dB | +7.72 dBm | 2.94 % | 8.52 dB |
-
-The evm_peak row is missed at ff_cold and ff_hot, where a drive of D + 12 dB lies only 1.45 dB
-above the EVM point's peak. The coarse pass reads op1db up to 0.8 dB low from its 4 dB levels
-(+8.35 dBm against +9.13 dBm at tt, +9.06 against +9.70 dBm at ff_hot), so at those two
-corners the sweep's top also lies only 1.45 dB above that peak, which still stays inside the
-sweep.
 
 When the envelope at an operating point reaches above the sweep's top, the figure that needs
 it is not printed and the bench prints the reason. The bench fails only when aclr1_dbc or
