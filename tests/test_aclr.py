@@ -60,11 +60,12 @@ def test_tone_in_an_adjacent_channel(offset_hz, side):
     assert sides[1 - side] < -90.0
 
 
-@pytest.mark.parametrize("tone_hz", [89e3, -89e3])
+# 89 kHz lies near a bin centre and 89.6 kHz between two bins, where the window leaks most.
+@pytest.mark.parametrize("tone_hz", [89e3, -89e3, 89.6e3, -89.6e3])
 def test_leakage_20_khz_from_a_channel_edge(tone_hz):
     time = np.arange(2 ** 18) / BASE_RATE
     sides = aclr_sides(*spectrum(np.exp(2j * np.pi * tone_hz * time), BASE_RATE))
-    assert max(sides) < -110.0
+    assert max(sides) < -100.0
 
 
 # ------------------------------------------------------------------------------------------
