@@ -13,19 +13,20 @@ RUN = Path("build/crossings/spec")
 # Columns: heading and figure
 # ------------------------------------------------------------------------------------------
 COLUMNS = [
-    ("Gain (dB)",             "steps.gain_db"),
-    ("Min step (dB)",         "steps.min_step_db"),
-    ("Step error (dB)",       "steps.step_err_db"),
-    ("S11 (dB)",              "sparam.s11_max_db"),
-    ("K",                     "sparam.k_min"),
-    ("Delta",                 "sparam.delta_max"),
-    ("Pout (dBm)",            "compression.pout_dbm"),
-    ("Stress (V)",            "compression.vdg_rms_v"),
-    ("Peak Vds (V)",          "compression.vds_peak_v"),
-    ("Core current (mA)",     "steps.icore_ma"),
-    ("Supply power (mW)",     "idle.pdc_mw"),
-    ("Start-up current (mA)", "idle.icore_min_ma"),
-    ("Kick settling (ns)",    "idle.kick_settle_ns"),
+    ("Gain (dB)",                "steps.gain_db"),
+    ("Min step (dB)",            "steps.min_step_db"),
+    ("Step error (dB)",          "steps.step_err_db"),
+    ("Code 8 pin spread (dB)",   "steps.code8_spread_db"),
+    ("S11 (dB)",                 "sparam.s11_max_db"),
+    ("K",                        "sparam.k_min"),
+    ("Delta",                    "sparam.delta_max"),
+    ("Pout (dBm)",               "compression.pout_dbm"),
+    ("Stress, full swing (V)",   "compression.vdg_rms_v"),
+    ("Peak Vds, full swing (V)", "compression.vds_peak_v"),
+    ("Core current (mA)",        "steps.icore_ma"),
+    ("Supply power (mW)",        "idle.pdc_mw"),
+    ("Start-up current (mA)",    "idle.icore_min_ma"),
+    ("Kick settling (ns)",       "idle.kick_settle_ns"),
 ]
 
 PROCESS_ORDER = {"tt": 0, "ss": 1, "ff": 2}

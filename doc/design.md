@@ -337,9 +337,9 @@ compression drive, and the cascode's stress at that drive and at full swing, in 
    amplitude). The amplitude that was set is read back from the source. The run settles for
    120 periods (63 ns, for the bias and Cc time constants), and the fundamental is then taken
    over the next 24 whole periods (12.6 ns) on a uniform grid of T/64 by a DFT at 1.9 GHz.
-4. A second transient, with the same settling, window and checks, drives D + 12 dB. This
+4. A second transient, with the same settling, window and checks, drives D + 13 dB. This
    full-swing drive must lie at least 2 dB above the highest envelope peak at the model's EVM
-   point, which the model bench checks. The output at D lies about 5 dB below the output
+   point, which the model bench checks (row evm_peak, at most 11 dB above D). The output at D lies about 5 dB below the output
    1 dB point, so stress and peak Vds at D alone would understate them (design review,
    finding D1).
 
@@ -359,7 +359,7 @@ vectors. The figures are listed below.
 | drive_dbm | the compression drive D, the available input power |
 | d_vdg_rms_v | stress at D, the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2) and the waveform RMS of v(rfout) - v(vcas) over the window (design review, finding m1) |
 | d_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at D |
-| fullswing_drive_dbm | the full-swing drive, D + 12 dB, from the amplitude read back |
+| fullswing_drive_dbm | the full-swing drive, D + 13 dB, from the amplitude read back |
 | fullswing_pout_dbm | fundamental power into the 50 ohm load at full swing |
 | fullswing_vdg_rms_v | stress at full swing, defined as d_vdg_rms_v |
 | fullswing_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at full swing |
