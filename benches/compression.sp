@@ -43,9 +43,9 @@ let tw1  = 144*tp
 let npts = 24*64
 
 * full-swing drive above D
-* 13 dB lies at least 2 dB above the envelope's highest peak at the model's EVM point, a
+* 14 dB lies at least 2 dB above the envelope's highest peak at the model's EVM point, a
 * margin that the model bench checks (row evm_peak).
-let swing = 13
+let swing = 14
 
 * results
 * Made here in const with values that fail the checks below, so a failed analysis leaves them so.

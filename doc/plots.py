@@ -355,14 +355,16 @@ def plot_am_am_pm(sweep, models, op1db, source, run, out):
             bottom.plot(pin, model.phase_deg(pin), "v", markersize=7, color=colour,
                         markerfacecolor="none")
 
-    # Held-out point, phase against its own code's lowest level
-    held = sweep.holdout
-    first = sweep.codes[held.code].phase_deg[0]
-    held_phase = (held.phase_deg - first + 180.0) % 360.0 - 180.0
-    top.plot(held.pin_dbm, held.pout_dbm - held.pin_dbm, "s", markersize=7,
-             markerfacecolor="none", color="black", label=f"held out, code {held.code}")
-    bottom.plot(held.pin_dbm, held_phase, "s", markersize=7, markerfacecolor="none",
-                color="black")
+    # Held-out points, phase against their own code's lowest level
+    held = [point for point in (sweep.holdout, sweep.op1db_holdout) if point is not None]
+    for index, point in enumerate(held):
+        first = sweep.codes[point.code].phase_deg[0]
+        point_phase = (point.phase_deg - first + 180.0) % 360.0 - 180.0
+        label = f"held out, code {point.code}" if index == 0 else None
+        top.plot(point.pin_dbm, point.pout_dbm - point.pin_dbm, "s", markersize=7,
+                 markerfacecolor="none", color="black", label=label)
+        bottom.plot(point.pin_dbm, point_phase, "s", markersize=7, markerfacecolor="none",
+                    color="black")
 
     top.set_ylabel("AM/AM: gain (dB)")
     top.grid(True, linewidth=0.4)

@@ -141,7 +141,7 @@ for {set k 0} {$k < 16} {incr k} {
 load erdix_half
 set fetX 3.2    ;# FET column
 
-place xcc  sky130_fd_pr__cap_mim_m3_1      6.3  23.025 w 7.05 l 7.05
+place xcc  sky130_fd_pr__cap_mim_m3_1      6.3  22.625 w 7.05 l 7.85
 place xr   sky130_fd_pr__res_high_po_0p35  0.8  14.0   l 19 guard 0
 place xcas sky130_fd_pr__nfet_01v8         $fetX  6.4    w 8 l 0.15 nf 2 guard 0 viagate 0
 place xcs  sky130_fd_pr__nfet_01v8         $fetX  14.8   w 6 l 0.15 nf 2 guard 0 viagate 0

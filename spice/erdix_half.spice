@@ -4,8 +4,8 @@
 .subckt erdix_half rfin rfout s vcas vss
 
 * Input coupling
-* 7.05 x 7.05 um: 104 fF, half of the unit's k = 0.9 divider
-XCc     g     rfin  sky130_fd_pr__cap_mim_m3_1  w=7.05 l=7.05
+* 7.05 x 7.85 um: 116 fF, k = 0.87 against the gate and its drawn straps
+XCc     g     rfin  sky130_fd_pr__cap_mim_m3_1  w=7.05 l=7.85
 
 * Gate isolation
 * 20 kohm against about 1 kohm of gate node at 1.9 GHz

@@ -337,11 +337,11 @@ compression drive, and the cascode's stress at that drive and at full swing, in 
    amplitude). The amplitude that was set is read back from the source. The run settles for
    120 periods (63 ns, for the bias and Cc time constants), and the fundamental is then taken
    over the next 24 whole periods (12.6 ns) on a uniform grid of T/64 by a DFT at 1.9 GHz.
-4. A second transient, with the same settling, window and checks, drives D + 13 dB. This
+4. A second transient, with the same settling, window and checks, drives D + 14 dB. This
    full-swing drive must lie at least 2 dB above the highest envelope peak at the model's EVM
-   point, which the model bench checks (row evm_peak, at most 11 dB above D). The output at D lies about 5 dB below the output
-   1 dB point, so stress and peak Vds at D alone would understate them (design review,
-   finding D1).
+   point, which the model bench checks (row evm_peak, at most 12 dB above D). The output at D
+   lies about 5 dB below the output 1 dB point, so stress and peak Vds at D alone would
+   understate them (design review, finding D1).
 
 The bench uses no `meas`. Every figure is computed from vectors, so a failed analysis leaves a
 vector missing, which voids the run or fails an explicit check (a transient that stops early,
@@ -359,7 +359,7 @@ vectors. The figures are listed below.
 | drive_dbm | the compression drive D, the available input power |
 | d_vdg_rms_v | stress at D, the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2) and the waveform RMS of v(rfout) - v(vcas) over the window (design review, finding m1) |
 | d_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at D |
-| fullswing_drive_dbm | the full-swing drive, D + 13 dB, from the amplitude read back |
+| fullswing_drive_dbm | the full-swing drive, D + 14 dB, from the amplitude read back |
 | fullswing_pout_dbm | fundamental power into the 50 ohm load at full swing |
 | fullswing_vdg_rms_v | stress at full swing, defined as d_vdg_rms_v |
 | fullswing_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at full swing |
@@ -657,10 +657,10 @@ this against the signal's own ACLR1. EVM therefore stays against the undistorted
 this floor is printed beside it as signal_evm_pct, through the same demodulation but against
 the ideal points.
 
-The compression bench takes its stress figures at a full-swing drive of D + 13 dB for code 16,
+The compression bench takes its stress figures at a full-swing drive of D + 14 dB for code 16,
 which must lie at least 2 dB above the highest envelope peak of the model's operating points.
 The highest of these is the EVM point's, printed as evm_peak_db above D(16), and the project
-row evm_peak requires 11 dB or less at every corner. The figures are listed below.
+row evm_peak requires 12 dB or less at every corner. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|

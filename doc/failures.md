@@ -231,3 +231,72 @@ on 2026-12-20, with the array extracted, on the design or on a patched copy as e
   3.2 mA, the array runs near class B, its gain expands by 2.9 dB before it compresses, and
   aclr1_dbc reads -30.4 dBc at tt and -37.7 dBc at ff_hot. A sixth of the width (XM5 sized as
   M3) gave -34.5 dBc at tt, -33.5 dBc at ss_cold and -35.0 dBc at ss_hot, which is not caught.
+
+## 4. Review repairs of the drawn core and the model
+
+Layout entries come from `make layout` with Magic's full DRC rules and `signoff run
+signoff/erdix_array.toml --only drc,lvs,pex` on 2026-12-21. Model entries come from
+`signoff sim signoff/erdix.toml model --corner CORNER --samples 0` on 2026-12-21, with the
+array extracted.
+
+### 4.1 Gate straps too near the isolation resistor
+
+- **Failure.** The first strap contacts, three poly contacts from x = 1.45 um, failed rpm.3 +
+  rpm.7 and poly.9 (4 and 13 errors a half-cell), and their two mcons stood 0.17 um apart
+  (mcon.2).
+- **Cause.** Riso's precision implant needs 0.4 um to unrelated poly, and the strap was drawn
+  0.475 um from its poly edge without counting the implant.
+- **Fix.** Every strap starts at x = 1.64 um and carries two poly contacts, and the mcons stand
+  0.21 um apart. A third contact does not fit, because a poly contact needs 0.19 um to the
+  diffusion (licon.14).
+
+### 4.2 via4 on the MIM's top plate
+
+- **Failure.** via4 drawn over the vcas MIMs' top plates failed "can't overlap those layers" and
+  "can't abut or partially overlap between subcells" (8 each).
+- **Cause.** The top plate's metal4 lies on the MIM's own contact layer over the whole cap, and
+  via4 may not stand on it.
+- **Fix.** A metal4 tab beyond the cap's left edge joins the top plate, and a via4 column on the
+  tab reaches the row's vss strap.
+
+### 4.3 MIMs against the rfin line
+
+- **Failure.** capm.11 (MIM to unrelated metal3, 1.34 um) failed 37 times.
+- **Cause.** The MIMs were 24 um tall, so their top edge came 1.0 um below the rfin line of the
+  row, and the left column stood 1.2 um from the rfin spine.
+- **Fix.** The MIMs are 23.4 um tall and the rfin spine moves 5 um left of them. The schematic
+  took the new length after LVS reported the MIMs' area (2880 against 2808 um2).
+
+### 4.4 Wide vcas line against the rfout via stacks
+
+- **Failure.** With the vcas line 1.2 um wide, met3.2 failed 128 times at the rfout via stacks.
+- **Cause.** The via2 of each stack draws its metal3 a little beyond its box, so the patch came
+  0.275 um above the line's upper edge.
+- **Fix.** The line is 1.0 um wide, from 0.35 um below the row's origin to 0.65 um above it.
+
+### 4.5 The full-swing drive lay less than 2 dB above the EVM peak
+
+- **Failure.** With the compression bench's full swing at D + 12 dB, the envelope peak at the
+  EVM point stood 10.55 dB above D at ff_cold and 10.54 dB at ff_hot, so the full swing lay only
+  1.45 dB above it, and the sweep's top as well.
+- **Cause.** The coarse pass reads the 1 dB point from 4 dB levels by straight lines, 0.6-0.8 dB
+  low (+8.35 dBm against +9.13 dBm at tt, +9.06 against +9.70 dBm at ff_hot). The sweep top,
+  which it sets, was taken as the bound for the full swing.
+- **Fix.** The coarse pass adds 1 dB for its own reading, and the bench prints the margin the
+  sweep kept (row sweep_margin, at least 2 dB). The full swing went to D + 13 dB with the row
+  evm_peak at 11 dB, and then to D + 14 dB with the row at 12 dB, because on the redrawn core
+  the 1 dB point rose by about 0.2 dB and the peak at ff_cold reached 10.83 dB (`signoff run
+  signoff/erdix.toml --only spec` at commit b37dcb0), too near 11 dB for a bound that only
+  keeps the two benches apart.
+
+### 4.6 Array transconductance below 85 mS at ff_hot
+
+- **Failure.** After the gate straps, `signoff run signoff/erdix_array.toml` gave 84.79 mS at
+  ff_hot (limit 85 mS) and 88.97 mS at tt, against 85.7 mS and 89.9 mS before.
+- **Cause.** The lower CS strap and its metal1 column to g add 1.7 fF at every gate, 1.2 fF of
+  it to vss (8.9 fF to 10.6 fF of wiring on g). The input divider k fell from about 0.869 to
+  0.857.
+- **Fix.** Cc grows from 7.05 x 7.05 um to 7.05 x 7.85 um (104 fF to 116 fF), drawn downward so
+  its top edge stays under the rfin line. The array gives 90.58 mS at tt and 86.49 mS at ff_hot,
+  and the gain at tt rises from 13.78 dB to 13.94 dB, while S11 at tt moves from -11.21 dB to
+  -11.00 dB.
