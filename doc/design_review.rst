@@ -10,8 +10,12 @@ with estimated wire loads. Results marked S3 come from ``make test`` of 2026-12-
 ``signoff run`` on ``signoff/erdix.toml`` and ``signoff/erdix_array.toml`` with the array
 extracted from its layout (capacitance only) and the other blocks schematic. Results marked M3
 come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-20 with the model bench, on
-the extracted array. The table lists each case in the order of the reviews, followed by two rows for the
-drawn core and the crossings.
+the extracted array. A fourth review went through the landed core and model after every row
+had been signed off, and its cases (D1-D3, M1-M2 and the minor ones) close the table. Results
+marked R1 come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-21 at commit
+4e0c84b, S4 from ``signoff run signoff/erdix_array.toml`` of the same commit, and X3 from
+``make crossings`` of the same day. The table lists each case in the order of the reviews,
+with two rows for the drawn core and the crossings before the fourth review's.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +198,66 @@ drawn core and the crossings.
        every row met at all 18 crossings. Worst cases gain 11.89 dB (ff_hot_1v62), Pout
        +3.58 dBm (ff_cold_highres_1v62), S11 -10.96 dB (ff_cold_1v62), stress 1.03 V
        (ff_cold_highres). No block was mended and no corner added.
+   * - D1. Stress and peak Vds taken 5 dB below full swing. The compression bench measured
+       them at the compression drive D (+3.8 dBm out), while the envelope's peaks at the
+       model's points reach well above the 1 dB point. At ff_cold, D + 10 dB gave 3.11 V peak
+       Vds and 1.49 V RMS drain-gate against the datasheet's 2.22 V "at full swing".
+     - Serious
+     - The compression bench drives code 16 a second time at D + 14 dB, and vdg_rms_v and
+       vds_peak_v are the larger over the two drives. Project row evm_peak (the model's EVM
+       envelope peak at most D + 12 dB) keeps the full swing 2 dB above every peak. The
+       datasheet and README state the peak Vds and that its lifetime effect on a 1.8 V device
+       is not assessed.
+     - Compression bench (R1): stress at full swing 1.38 V at tt and 1.62 V at ff_cold (limit
+       1.8 V), peak Vds 2.39-3.28 V; evm_peak 8.4-10.8 dB. No circuit change was needed.
+   * - D2. vcas not an RF ground inside the drawn core. The 4.6 pF decoupling sat outside the
+       core behind about 45 ohm of 0.5 um metal2 and 0.4 um metal3, and every gate finger was
+       contacted at one end (about 1.3-1.9 kohm lumped a finger). An RC extraction gave
+       13.26 dB against 13.82 dB at tt.
+     - Serious
+     - Eight MIMs (5.7 pF) drawn at both ends of the four rows, row lines 1.0 um wide, the
+       casbias share cut to 1.0 pF. Both fingers of every CS and cascode strapped in poly at
+       both ends, each strap contacted beside the device. Estimates from the kit's sheet
+       resistances in ``doc/design.md``, section 8.3: bank 14.6 ohm with about 0.15 ohm of
+       wiring (budget 20 ohm), CS half 155 ohm and cascode half 180 ohm of gate (640 and
+       750 ohm before). Cc grew to 116 fF for the straps' wiring.
+     - DRC and LVS clean (S4). RC check outside the flow (section 8.5): the CS gate nets cost
+       0.09 dB against 0.25 dB before. Gain at tt 13.94 dB against 13.82 dB before (R1), the
+       array's transconductance 86.5 mS at ff_hot (S4). S11 at tt -11.00 dB against
+       -11.58 dB before, from the added rfin capacitance.
+   * - D3. The replica's current ran along the rail that the units read. ibias entered at the
+       vbias pin and ran about 65 ohm to the replica, 16 mV at tt, and both halves of a unit
+       share one switch on that rail, so the common centroid did not cancel it. Only
+       en0..en(N-1) had ever been run.
+     - Serious
+     - ibias reaches the replica's drain on its own wire from the top edge; the switch strip's
+       rail leaves from the replica's gate (Kelvin). The steps bench runs code 8 from four pin
+       sets, and project row code8_pin_spread holds the spread within 0.1 dB.
+     - Steps bench (R1): spread 0.034-0.045 dB at every corner, which the schematic does not
+       show, so it is the drawn wiring's. RC check (section 8.5): the s nodes of units 0, 7, 8
+       and 15 agree within 0.1 mV, against 3.4 mV before.
+   * - M1. The agreement row tests the linear region only. At D - 6 dB the stage is 0.03-0.08 dB
+       compressed, so a model with nothing but the AC gain passes.
+     - Serious
+     - The sweep level of code 16 nearest its 1 dB point is held out of the fit as well and
+       printed as agreement_op1db_db, project row model_agreement_op1db (<= 0.5 dB). The
+       sweep reader fails on a file whose marked level is missing, doubled or misplaced.
+     - Model bench (R1): 0.000-0.022 dB at every corner; pytest cases ``sweep_no_op1db.csv``,
+       ``sweep_two_op1db.csv``, ``sweep_op1db_misplaced.csv`` and ``sweep_op1db_code8.csv``.
+   * - M2. EVM hides the test signal's own floor. Against the ideal QPSK points the undistorted
+       signal is about 5.4 % off, from its shaping filter's intersymbol interference.
+     - Serious
+     - EVM stays against the undistorted signal (finding P4). The floor is printed as
+       signal_evm_pct, a reported row, and the datasheet states it beside the EVM row.
+     - Model bench (R1): signal_evm_pct 5.43 % at every corner, EVM 2.50-3.00 %.
+   * - Minor, fourth review. OP1dB was referenced to the lowest sweep point; a comment claimed
+       tone leakage below -110 dBc where the Welch floor sets -106.5 dBc; the area row left
+       out the undrawn bias blocks without saying so.
+     - Minor
+     - OP1dB against the ``.ac`` gain; the comment states the window's floor, and the leakage
+       test puts a tone between two bins (-100 dBc bound); the project's area row is named
+       array_area. The coarse pass's low reading of the 1 dB point, met on the way, now adds
+       1 dB to the sweep top and the project row sweep_margin holds the top 2 dB above the EVM
+       peak.
+     - Model bench (R1): OP1dB +9.25 dBm at tt, sweep_margin 2.33-3.56 dB; pytest case
+       ``sweep_ac_step.csv``; S4 prints array_area 24,451 um2.

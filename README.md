@@ -28,8 +28,10 @@ enable pins. Supply 1.62-1.98 V, -40 to 110 C.
 An off segment opens its select switch, so vbias never moves with the code, and its pull-down
 holds both CS gates at 0 V. Every cascode gate stays on vcas, so off cells see the same stress
 as on cells. The two halves of a segment are placed point-symmetric about the centre of the
-drawn core, so every segment, and every code, has its centroid at the centre. The design is
-described in `doc/design.md`.
+drawn core, so every segment, and every code, has its centroid at the centre. The cascode
+gates are decoupled inside the drawn core, at both ends of every row, and ibias reaches the
+replica on its own wire, so no DC flows along the rail that the select switches tap. The design
+is described in `doc/design.md`.
 
 The sources are listed below.
 
@@ -37,7 +39,7 @@ The sources are listed below.
 |---|---|
 | `spice/erdix.spice` | top: ports rfin, rfout, en0..en15, vdd, vss |
 | `spice/erdix_term.spice` | shunt termination, res_generic_po, 47 ohm at 27 C |
-| `spice/erdix_array.spice` | drawn core: 16 segment instances, bias replica, vbias MIM |
+| `spice/erdix_array.spice` | drawn core: 16 segment instances, bias replica, vbias MIM, vcas MIMs |
 | `spice/erdix_unit.spice` | one segment: two halves, select switch, pull-down, inverter |
 | `spice/erdix_half.spice` | half of a segment: Cc, Riso, CS, cascode |
 | `spice/erdix_cgm.spice` | constant-gm beta multiplier, cascoded, DC start-up |
@@ -50,47 +52,53 @@ The sources are listed below.
 | `model/` | Python model: sweep file, AM/AM and AM/PM fit, NB-IoT test signal, ACLR1 and EVM |
 | `tests/` | pytest cases of the model, with the project's own inputs in `tests/cases/` |
 | `signoff/erdix.toml` | sign-off of the whole driver at every corner, with the locked limits |
-| `signoff/erdix_array.toml` | sign-off of the drawn core: DRC, LVS, extraction, its own row |
+| `signoff/erdix_array.toml` | sign-off of the drawn core: DRC, LVS, extraction, its transconductance and area |
 | `crossings/erdix.toml` | the corner crossings, run by `make crossings` outside CI |
 | `doc/plots.py` | the datasheet's plots from a sign-off run |
 
 ## 2. Results
 
 The table below gives every row of the specification. The rows of `signoff/erdix.toml` come
-from run M3, `signoff run signoff/erdix.toml --only spec` on 2026-12-20, and those of
-`signoff/erdix_array.toml` from run S3, `make test` of the same day. The array `erdix_array` is
-simulated from its extraction (Magic, capacitance only); the termination and both bias blocks
-stay schematic. signoff prints the rows of `signoff/erdix.toml` as "met on the schematic"
-because three of its four blocks are schematic. Mismatch is 30 fixed-seed samples at each of
-the five locked corners. The model rows come from the Python model, fitted at each corner to
-transistor sweeps of the same run.
+from run R1, `signoff run signoff/erdix.toml --only spec` at commit 4e0c84b on 2026-12-21, and
+those of `signoff/erdix_array.toml` from run S4, `signoff run signoff/erdix_array.toml` of the
+same commit. The array `erdix_array` is simulated from its extraction (Magic, capacitance
+only); the termination and both bias blocks stay schematic. signoff prints the rows of
+`signoff/erdix.toml` as "met on the schematic" because three of its four blocks are schematic.
+Mismatch is 30 fixed-seed samples at each of the five locked corners. The model rows come from
+the Python model, fitted at each corner to transistor sweeps of the same run.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Power gain at 1.9 GHz, code 16 | >= 10 dB | 13.82 dB | 12.37 dB (ff_hot) |
-| Output power at the compression drive, code 16 | >= +3 dBm | +3.83 dBm | +3.61 dBm (ss_cold) |
-| Smallest gain step, N = 2..16 | >= 0 dB | 0.486 dB | 0.444 dB (ff_hot); 0.439 dB over mismatch |
-| Largest step error, N = 4..16 | <= 0.5 dB | 0.079 dB | 0.130 dB (ff_hot); 0.161 dB over mismatch |
-| S11, 1.7-2.1 GHz, every code | <= -8 dB | -11.6 dB | -11.1 dB (ff_cold) |
-| Rollett K, 0.1-6 GHz, every code | > 1 | 4.12 | 3.23 (ss_hot) |
-| abs(delta), 0.1-6 GHz, every code | < 1 | 0.51 | 0.55 (ss_hot) |
+| Power gain at 1.9 GHz, code 16 | >= 10 dB | 13.94 dB | 12.55 dB (ff_hot) |
+| Output power at the compression drive, code 16 | >= +3 dBm | +3.84 dBm | +3.64 dBm (ss_cold) |
+| Smallest gain step, N = 2..16 | >= 0 dB | 0.493 dB | 0.453 dB (ff_hot); 0.446 dB over mismatch |
+| Largest step error, N = 4..16 | <= 0.5 dB | 0.073 dB | 0.120 dB (ff_hot); 0.135 dB over mismatch |
+| S11, 1.7-2.1 GHz, every code | <= -8 dB | -11.0 dB | -10.6 dB (ss_hot) |
+| Rollett K, 0.1-6 GHz, every code | > 1 | 4.00 | 3.17 (ss_hot) |
+| abs(delta), 0.1-6 GHz, every code | < 1 | 0.55 | 0.59 (ss_hot) |
 | Supply power, no drive (tt only) | <= 42 mW | 29.9 mW | |
-| Cascode RMS drain-gate stress | <= 1.8 V | 0.73 V | 0.96 V (ff_cold) |
-| Cascode peak drain-source voltage (reported) | none | 1.97 V | 2.22 V (ff_cold) |
+| Cascode RMS drain-gate stress at full swing (D + 14 dB) | <= 1.8 V | 1.38 V | 1.62 V (ff_cold) |
+| Cascode peak drain-source voltage at full swing (reported) | none | 2.84 V | 3.28 V (ff_cold) |
 | Start-up: lowest core current after ramps and restart | >= 9.5 mA | 16.3 mA | 11.5 mA (ss_cold) |
-| Bias loop settling after a kick | <= 300 ns | 121 ns | 143 ns (ss_hot) |
-| Array transconductance, rfin to rfout, code 16 | >= 85 mS | 89.9 mS | 85.7 mS (ff_hot) |
-| Core area (reported) | none | 23,714 um2 (153.1 x 154.9 um) | |
-| ACLR1, code 16, 6 dB below the 1 dB point (model) | <= -33 dBc | -44.2 dBc | -42.9 dBc (ss_cold) |
-| Model agreement at 6 dB below the compression drive | <= 0.5 dB | 0.002 dB | 0.002 dB (ss_cold) |
-| EVM, 3 dB below the 1 dB point, with noise (model, stretch) | <= 3.4 % | 2.84 % | 2.94 % (tt_hot_lowres) |
-| ACLR1, code 8 (model, stretch) | <= -33 dBc | -43.1 dBc | -42.6 dBc (ss_cold) |
-| Output 1 dB compression point, code 16 (reported) | none | +9.12 dBm | +7.26 dBm (ss_cold) |
+| Bias loop settling after a kick | <= 300 ns | 124 ns | 148 ns (ss_hot) |
+| Array transconductance, rfin to rfout, code 16 | >= 85 mS | 90.6 mS | 86.5 mS (ff_hot) |
+| Drawn array area, without the bias blocks and termination (reported) | none | 24,451 um2 (157.9 x 154.9 um) | |
+| ACLR1, code 16, 6 dB below the 1 dB point (model) | <= -33 dBc | -44.5 dBc | -43.0 dBc (ss_cold) |
+| Model agreement at 6 dB below the compression drive | <= 0.5 dB | 0.004 dB | 0.004 dB (tt, ss_cold) |
+| Model agreement at the sweep level nearest OP1dB (project) | <= 0.5 dB | 0.022 dB | 0.022 dB (tt) |
+| EVM, 3 dB below the 1 dB point, with noise (model, stretch) | <= 3.4 % | 2.90 % | 3.00 % (tt_hot_lowres) |
+| EVM of the undistorted test signal against ideal QPSK (reported floor) | none | 5.43 % | 5.43 % |
+| ACLR1, code 8 (model, stretch) | <= -33 dBc | -43.0 dBc | -42.6 dBc (ss_cold) |
+| Output 1 dB compression point, code 16, against the `.ac` gain (reported) | none | +9.25 dBm | +7.51 dBm (ss_cold) |
+| Code 8 from four pin sets, gain spread (project) | <= 0.1 dB | 0.039 dB | 0.045 dB (tt_hot_lowres) |
+| Power-down rows (4) and 900 MHz rows (10) | locked | not built | on `signoff/pending` |
 
 Every transistor row is also met at the project corner tt_hot_lowres (tt devices, low res/cap,
-110 C, 1.62 V). The cascode's peak drain-source voltage exceeds 1.8 V at the fast and typical
-corners; the specification reports it and binds only the RMS drain-gate stress. The crossings
-of the operating ranges are recorded in `doc/crossings.md`.
+110 C, 1.62 V). At full swing the cascode's drain rises up to 3.3 V above its source at the RF
+peaks, well above the 1.8 V rating of nfet_01v8; the specification binds only the RMS
+drain-gate stress and reports the peak, and the lifetime under these peaks is not assessed
+(`doc/datasheet.md`, section 4.4). The crossings of the operating ranges are recorded in
+`doc/crossings.md`.
 
 ## 3. Commands
 
@@ -110,10 +118,12 @@ off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason
 
 While designing: `signoff sim signoff/erdix.toml BENCH --corner tt --samples 0`.
 `.ci/run` installs the Python packages of `requirements.txt`, checks the tools and calls
-`make test`, timed. Run M3, the rows of `signoff/erdix.toml` without the faults check, took
-8 min 2 s of wall time and 59 CPU-minutes on 8 cores. The model bench's ngspice runs take
-2.9-3.1 CPU-minutes a corner in that run (figure sweep_cpu_min), and the faults check runs the
-bench at every corner twice more, without and with the fault mirror_slip. `make crossings` is not part of CI.
+`make test`, timed. Run R1, the rows of `signoff/erdix.toml` without the faults check, took
+12 min 3 s of wall time and 81 CPU-minutes on 8 cores. The model bench's ngspice runs take
+3.3-3.6 CPU-minutes a corner in that run (figure sweep_cpu_min), and the faults check runs the
+bench at every corner twice more, without and with the fault mirror_slip. The compression
+bench now runs two transients a corner, at the compression drive and at full swing, about
+twice its earlier cost. `make crossings` is not part of CI.
 
 ## 4. Documents
 

@@ -30,15 +30,16 @@ fitted to extracted-array sweeps at the same corner).
 
 | Parameter | Value at tt | Source |
 |---|---|---|
-| Power gain at 1.9 GHz, code 16 | 13.8 dB | extracted |
+| Power gain at 1.9 GHz, code 16 | 13.9 dB | extracted |
 | Gain steps | 16, monotonic, each within 0.08 dB of 20log10(N/(N-1)) for N = 4..16 | extracted |
 | Output power at the compression drive (4 dBm - gain) | +3.8 dBm | extracted |
-| Output 1 dB compression point, code 16 | +9.1 dBm | model (from the sweep) |
-| ACLR1, 12-tone NB-IoT uplink, 6 dB below the 1 dB point | -44.2 dBc | model |
-| EVM, 3 dB below the 1 dB point | 2.8 % | model |
-| S11, 1.7-2.1 GHz, worst code | -11.6 dB | extracted |
+| Cascode RMS drain-gate stress at full swing | 1.38 V | extracted |
+| Output 1 dB compression point, code 16 | +9.2 dBm | model (from the sweep) |
+| ACLR1, 12-tone NB-IoT uplink, 6 dB below the 1 dB point | -44.5 dBc | model |
+| EVM, 3 dB below the 1 dB point | 2.9 % (the test signal's own floor against ideal QPSK is 5.4 %) | model |
+| S11, 1.7-2.1 GHz, worst code | -11.0 dB | extracted |
 | Supply power, no drive | 29.9 mW | extracted |
-| Core area | 23,714 um2 (153.1 x 154.9 um) | layout |
+| Drawn array area (without the bias blocks and termination) | 24,451 um2 (157.9 x 154.9 um) | layout |
 
 ## 2. Pins
 
@@ -55,8 +56,10 @@ The top subcircuit `erdix` (`spice/erdix.spice`) has the pins below.
 Erdix contains no logic. Each enable pin drives one segment directly, through the segment's own
 inverter and select switch. Every segment is drawn as two halves placed point-symmetric about
 the centre of the array, so every segment, and every set of N segments, has its centroid at the
-centre. Any N pins high therefore give the gain of code N, and no decoder is needed. The pins
-are static: the gain is set while no signal is sent.
+centre, and every segment's gate bias comes from one rail that carries no DC. Any N pins high
+therefore give the gain of code N, and no decoder is needed. Code 8 from four pin sets (en0..en7,
+en8..en15, the even pins, en4..en11) gives gains within 0.045 dB of each other at every corner
+(limit 0.1 dB, run R1). The pins are static: the gain is set while no signal is sent.
 
 ## 3. Operating conditions
 
@@ -103,73 +106,91 @@ signoff labels these rows "on the schematic" because three of the four blocks ar
 
 | Run | Command | Date |
 |---|---|---|
-| M3 | `signoff run signoff/erdix.toml --only spec`, at commit ae68eb4 | 2026-12-20 |
-| S3 | `make test` (both configurations, whole), for the array's own configuration | 2026-12-20 |
-| X2 | `make crossings`, 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`) | 2026-12-20 |
+| R1 | `signoff run signoff/erdix.toml --only spec`, at commit 4e0c84b | 2026-12-21 |
+| S4 | `signoff run signoff/erdix_array.toml`, at commit 4e0c84b | 2026-12-21 |
+| X3 | `make crossings`, 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`) | 2026-12-21 |
 
 ### 4.2 Gain and steps
 
 Gain is |S21|^2 at 1.9 GHz between the 50 ohm source and load. The table gives it for codes
-16, 8, 4 and 1 at each corner, with the smallest step and the largest step error
-|G(N) - G(N-1) - 20log10(N/(N-1))| over N = 4..16 (run M3, extracted).
+16, 8, 4 and 1 at each corner, with the smallest step, the largest step error
+|G(N) - G(N-1) - 20log10(N/(N-1))| over N = 4..16 and the spread of code 8 over four pin sets
+(run R1, extracted).
 
-| Corner | Code 16 (dB) | Code 8 (dB) | Code 4 (dB) | Code 1 (dB) | Smallest step (dB) | Largest step error (dB) |
-|---|---|---|---|---|---|---|
-| tt | 13.82 | 8.42 | 2.69 | -9.13 | 0.486 | 0.079 |
-| ss_cold | 14.20 | 8.64 | 2.83 | -9.06 | 0.506 | 0.058 |
-| ss_hot | 14.33 | 8.76 | 2.95 | -8.94 | 0.507 | 0.057 |
-| ff_cold | 13.99 | 8.82 | 3.25 | -8.47 | 0.460 | 0.117 |
-| ff_hot | 12.37 | 7.32 | 1.80 | -9.87 | 0.444 | 0.130 |
-| tt_hot_lowres | 13.21 | 7.95 | 2.30 | -9.48 | 0.468 | 0.098 |
-| Limit | >= 10 | | | | >= 0 | <= 0.5 |
+| Corner | Code 16 (dB) | Code 8 (dB) | Code 4 (dB) | Code 1 (dB) | Smallest step (dB) | Largest step error (dB) | Code 8 pin spread (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 13.94 | 8.48 | 2.74 | -9.11 | 0.493 | 0.073 | 0.039 |
+| ss_cold | 14.28 | 8.67 | 2.85 | -9.06 | 0.511 | 0.053 | 0.036 |
+| ss_hot | 14.39 | 8.78 | 2.95 | -8.95 | 0.511 | 0.053 | 0.034 |
+| ff_cold | 14.22 | 8.96 | 3.34 | -8.42 | 0.470 | 0.104 | 0.042 |
+| ff_hot | 12.55 | 7.43 | 1.87 | -9.83 | 0.453 | 0.120 | 0.035 |
+| tt_hot_lowres | 13.37 | 8.04 | 2.36 | -9.45 | 0.476 | 0.090 | 0.045 |
+| Limit | >= 10 | | | | >= 0 | <= 0.5 | <= 0.1 (project) |
 
-Over 30 fixed-seed mismatch samples at each of the five locked corners (150 in all, run M3),
-the smallest step is 0.439 dB and the largest step error 0.161 dB, untrimmed. Code 1 lies 0.8
+Over 30 fixed-seed mismatch samples at each of the five locked corners (150 in all, run R1),
+the smallest step is 0.446 dB and the largest step error 0.135 dB, untrimmed. Code 1 lies 0.8
 to 1.8 dB above 20log10(1/16) from code 16. The step rows start at N = 4 and do not cover
-codes 1 to 3.
+codes 1 to 3. In the pin-set spread, en0..en7 give the most gain and en8..en15 the least at
+every corner. The schematic gives the four sets the same gain, so the spread comes from the
+drawn wiring: units 0 to 7 have their halves in the outer rows and units 8 to 15 in the inner
+rows.
 
 ![Gain per code](gain_codes.png)
 
 ### 4.3 Input match and stability
 
 The table gives the worst S11 over 1.7-2.1 GHz and the worst Rollett K and |delta| over
-0.1-6 GHz, each over all 16 codes (run M3, extracted). Code 16 is the worst code at every
-corner.
+0.1-6 GHz, each over all 16 codes (run R1, extracted).
 
 | Corner | S11 (dB) | K | \|delta\| |
 |---|---|---|---|
-| tt | -11.58 | 4.12 | 0.510 |
-| ss_cold | -11.56 | 3.50 | 0.529 |
-| ss_hot | -11.24 | 3.23 | 0.548 |
-| ff_cold | -11.10 | 5.68 | 0.484 |
-| ff_hot | -11.74 | 6.10 | 0.495 |
-| tt_hot_lowres | -11.60 | 4.82 | 0.495 |
+| tt | -11.00 | 4.00 | 0.550 |
+| ss_cold | -10.94 | 3.44 | 0.570 |
+| ss_hot | -10.61 | 3.17 | 0.588 |
+| ff_cold | -10.64 | 5.41 | 0.521 |
+| ff_hot | -11.14 | 5.86 | 0.534 |
+| tt_hot_lowres | -11.05 | 4.64 | 0.534 |
 | Limit | <= -8 | > 1 | < 1 |
+
+S11 is about 0.5 dB worse than on the core before the vcas decoupling was drawn in it (-11.58 dB
+at tt, run M3 of 2026-12-20), because the wider vcas lines run closer to the rfin lines and the
+larger coupling capacitors add input capacitance (369 fF of wiring on rfin against 317 fF).
 
 ![S11 and K at tt](sparam.png)
 
 ### 4.4 Compression, stress and supply
 
-The compression row drives a 1.9 GHz tone at an available power of 4 dBm minus that corner's
-small-signal gain, at code 16. The table gives the output power there, the cascode's RMS
-drain-gate stress sqrt(v^2/2 + (vdd - vcas)^2) (or the waveform RMS, if larger), its peak
-drain-source voltage, and the DC core current into rfout (run M3, extracted).
+The compression row drives a 1.9 GHz tone at an available power D of 4 dBm minus that corner's
+small-signal gain, at code 16. The same bench then drives D + 14 dB, a full swing at least 2 dB
+above the highest envelope peak that the model's EVM point reaches (at most D + 10.8 dB,
+section 4.5). The table gives the output power at both drives, the cascode's RMS drain-gate
+stress sqrt(v^2/2 + (vdd - vcas)^2) (or the waveform RMS, if larger), its peak drain-source
+voltage, and the DC core current into rfout (run R1, extracted). The stress row's figure is the
+larger of the two drives, which is always the full swing.
 
-| Corner | Drive (dBm) | Output (dBm) | Stress (V) | Peak Vds (V) | Core current (mA) |
-|---|---|---|---|---|---|
-| tt | -9.82 | +3.83 | 0.73 | 1.97 | 16.3 |
-| ss_cold | -10.20 | +3.61 | 0.63 | 1.87 | 11.5 |
-| ss_hot | -10.33 | +3.75 | 0.57 | 1.73 | 16.3 |
-| ff_cold | -9.99 | +3.82 | 0.96 | 2.22 | 17.1 |
-| ff_hot | -8.37 | +3.86 | 0.81 | 2.01 | 24.6 |
-| tt_hot_lowres | -9.21 | +3.80 | 0.57 | 1.69 | 24.3 |
-| Limit | | >= +3 | <= 1.8 | | |
+| Corner | D (dBm) | Output at D (dBm) | Stress at D (V) | Full swing (dBm) | Output at full swing (dBm) | Stress at full swing (V) | Peak Vds at D (V) | Peak Vds at full swing (V) | Core current (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -9.94 | +3.84 | 0.73 | +4.06 | +11.59 | 1.38 | 1.97 | 2.84 | 16.3 |
+| ss_cold | -10.28 | +3.64 | 0.63 | +3.72 | +10.42 | 1.18 | 1.87 | 2.56 | 11.5 |
+| ss_hot | -10.39 | +3.76 | 0.57 | +3.61 | +10.53 | 1.16 | 1.74 | 2.39 | 16.3 |
+| ff_cold | -10.22 | +3.82 | 0.96 | +3.78 | +12.43 | 1.62 | 2.23 | 3.28 | 17.1 |
+| ff_hot | -8.55 | +3.86 | 0.81 | +5.45 | +12.36 | 1.53 | 2.02 | 3.03 | 24.6 |
+| tt_hot_lowres | -9.37 | +3.81 | 0.57 | +4.63 | +10.89 | 1.20 | 1.70 | 2.45 | 24.3 |
+| Limit | | >= +3 | | | | <= 1.8 | | reported | |
 
-At ff_hot with vdd at 1.62 V the output is +3.76 dBm (run M3). Supply power with all segments
-on and no drive is 29.9 mW at tt (limit 42 mW). After a VDD ramp of 10 ns or 10 us, and after
-the beta multiplier is held at zero current and released, the bias starts at every corner
-(lowest core current 11.5 mA at ss_cold, limit 9.5 mA), and it settles from a current kick in
-105-143 ns (limit 300 ns, run M3).
+At full swing the cascode's drain rises 2.4 to 3.3 V above its source at the peaks of each RF
+cycle, and 1.7 to 2.2 V even at the compression drive. The cascode is an nfet_01v8, a 1.8 V
+device, so these peaks lie well above its rating. The specification binds the RMS drain-gate
+stress, which stays within 1.8 V at every corner (1.62 V at ff_cold), and only reports the
+peak. The hot-carrier and oxide lifetime under these peaks has not been assessed. It must be,
+against the duty cycle of the transmitter, before the design is released, or the cascode must
+move to a thick-oxide device.
+
+At ff_hot with vdd at 1.62 V the output at D is +3.78 dBm (run R1). Supply power with all
+segments on and no drive is 29.9 mW at tt (limit 42 mW). After a VDD ramp of 10 ns or 10 us,
+and after the beta multiplier is held at zero current and released, the bias starts at every
+corner (lowest core current 11.5 mA at ss_cold, limit 9.5 mA), and it settles from a current
+kick in 106-148 ns (limit 300 ns, run R1).
 
 ### 4.5 Linearity (model)
 
@@ -179,28 +200,34 @@ at each corner to transistor sweeps of codes 16 and 8 made in the same run (sect
 QPSK, DFT-spread, pulse-shaped so that its own ACLR1 is -106.5 dBc. Its PAPR at the 0.01 %
 point is 6.58 dB. ACLR1 is the power in the 180 kHz channel 200 kHz from the carrier over that
 in the 180 kHz main channel, the worse side. Each operating point is set by the average
-output relative to that corner's own output 1 dB compression point. The table gives the
-figures of run M3 (model, on extracted-array sweeps).
+output relative to that corner's own output 1 dB compression point, which is taken against
+the small-signal gain from `.ac`. The table gives the figures of run R1 (model, on
+extracted-array sweeps).
 
-| Corner | OP1dB code 16 (dBm) | OP1dB code 8 (dBm) | ACLR1 code 16 (dBc) | ACLR1 code 8 (dBc) | EVM (%) | Agreement (dB) |
-|---|---|---|---|---|---|---|
-| tt | +9.12 | +5.56 | -44.2 | -43.1 | 2.84 | 0.002 |
-| ss_cold | +7.26 | +2.91 | -42.9 | -42.6 | 2.44 | 0.002 |
-| ss_hot | +7.74 | +4.50 | -44.5 | -42.9 | 2.88 | 0.002 |
-| ff_cold | +9.63 | +6.39 | -43.5 | -43.0 | 2.55 | 0.000 |
-| ff_hot | +9.69 | +7.11 | -44.5 | -43.5 | 2.81 | 0.001 |
-| tt_hot_lowres | +7.71 | +5.72 | -45.3 | -43.8 | 2.94 | 0.002 |
-| Limit | | | <= -33 | <= -33 (stretch) | <= 3.4 (stretch) | <= 0.5 |
+| Corner | OP1dB code 16 (dBm) | OP1dB code 8 (dBm) | ACLR1 code 16 (dBc) | ACLR1 code 8 (dBc) | EVM (%) | Agreement at D - 6 dB (dB) | Agreement near OP1dB (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | +9.25 | +5.72 | -44.5 | -43.0 | 2.90 | 0.004 | 0.022 |
+| ss_cold | +7.51 | +3.08 | -43.0 | -42.6 | 2.50 | 0.004 | 0.000 |
+| ss_hot | +7.80 | +4.61 | -44.6 | -42.9 | 2.95 | 0.002 | 0.013 |
+| ff_cold | +9.91 | +6.56 | -43.2 | -42.8 | 2.55 | 0.001 | 0.016 |
+| ff_hot | +9.83 | +7.29 | -44.7 | -43.5 | 2.87 | 0.000 | 0.002 |
+| tt_hot_lowres | +7.78 | +5.88 | -45.5 | -43.9 | 3.00 | 0.002 | 0.009 |
+| Limit | | | <= -33 | <= -33 (stretch) | <= 3.4 (stretch) | <= 0.5 | <= 0.5 (project) |
 
 ACLR1 is taken at an average output 6 dB below the 1 dB point, and EVM at 3 dB below it with
-the output noise added. Agreement is the difference between the model and a transistor run at
-an available input 6 dB below the compression drive, a point left out of the fit. The largest
-fit residual is 0.016 dB in AM/AM and 0.087 degree in AM/PM. At tt, code 16 reaches the 1 dB
-point with 0.7 degree of AM/PM.
+the output noise added. EVM is measured against the undistorted, shaped test signal through
+the same demodulation. The shaping filter that keeps the signal's own ACLR1 below -50 dBc spans
+about four symbols, far longer than the cyclic prefix, so the undistorted signal is itself
+5.43 % from the ideal QPSK points at every corner. A receiver that compares with the ideal
+points sees that floor beside the EVM above. Agreement is the difference between the model and
+a transistor run at two points left out of the fit: an available input 6 dB below the
+compression drive, where the stage is still nearly linear, and the sweep level of code 16
+nearest its 1 dB point. The largest fit residual is 0.012 dB in AM/AM. At tt, code 16 reaches
+the 1 dB point with 0.7 degree of AM/PM.
 
 At code 8 the off segments' gates are held by a weak pull-down while their coupling capacitors
-carry the drive. At the envelope's peak of the code-8 ACLR1 point, an off gate reaches 0.18-0.29 V
-over the corners (0.24 V at tt, run M3), well below the threshold voltage.
+carry the drive. At the envelope's peak of the code-8 ACLR1 point, an off gate reaches 0.17-0.29 V
+over the corners (0.24 V at tt, run R1), well below the threshold voltage.
 
 ![AM/AM and AM/PM at tt](am_am_pm.png)
 
@@ -209,29 +236,34 @@ over the corners (0.24 V at tt, run M3), well below the threshold voltage.
 ### 4.6 Output noise (estimate)
 
 The output noise density at 1.9 GHz and code 16 is given below, into the 50 ohm load with a
-50 ohm source (run M3). It comes from `.noise` at the operating point without drive, because
+50 ohm source (run R1). It comes from `.noise` at the operating point without drive, because
 ngspice has no periodic noise analysis. It is therefore an estimate that leaves out noise
 folded by the large signal. The termination's resistor carries 23-29 % of it and the source
 resistor about as much.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt_hot_lowres |
 |---|---|---|---|---|---|---|
-| Output noise (dBm/Hz) | -153.9 | -154.8 | -152.7 | -154.5 | -153.9 | -153.2 |
+| Output noise (dBm/Hz) | -153.8 | -154.7 | -152.7 | -154.3 | -153.8 | -153.1 |
 
 ## 5. Layout
 
-The array, with its select switches, the bias replica and the vbias capacitor, is drawn in Magic
-from the kit's device generators (`layout/erdix_array.tcl`). The termination and both bias
-blocks are not drawn. The drawn core is given below (run S3).
+The array, with its select switches, the bias replica, the vbias capacitor and the vcas
+decoupling, is drawn in Magic from the kit's device generators (`layout/erdix_array.tcl`). The
+termination and both bias blocks are not drawn. One MIM at each end of every row holds the
+cascode gates at RF ground (5.7 pF, 14.6 ohm at 1.9 GHz), every CS and cascode gate finger is
+contacted at both ends, and ibias reaches the replica on its own wire, so that no DC flows along
+the rail that the segments' switches tap. The drawn core is given below (run S4).
 
 | Parameter | Value |
 |---|---|
-| Size | 153.1 x 154.9 um (23,714 um2) |
+| Size | 157.9 x 154.9 um (24,451 um2), the drawn array alone |
 | DRC | 0 errors, KLayout deck of the kit and Magic's full rules |
-| LVS | match, 211 devices and 22 ports |
+| LVS | match, 219 devices and 22 ports |
 | Centroid of every segment | at the array's centre (0.000 um) |
-| Transconductance rfin to rfout, code 16 | 89.9 mS at tt, 85.7 mS at ff_hot (limit 85 mS) |
-| rfout, rfin wiring capacitance | 257 fF, 317 fF |
+| Transconductance rfin to rfout, code 16 | 90.6 mS at tt, 87.2 mS at ss_cold, 86.5 mS at ff_hot (limit 85 mS) |
+| rfout, rfin wiring capacitance | 286 fF, 369 fF |
+| vcas path, estimated from the kit's sheet resistances | 14.6 ohm of MIM with about 0.15 ohm of wiring in series (plan: 20 ohm) |
+| Gate resistance of a half-segment, estimated | about 155 ohm (CS) and 180 ohm (cascode) |
 
 ![Drawn core](erdix_array.png)
 
@@ -244,12 +276,19 @@ The items below are estimates or lie outside what was simulated.
   it is fitted only at codes 16 and 8.
 - The termination, erdix_cgm and erdix_casbias are simulated as schematics. Their wiring is not
   extracted, and they are not drawn.
+- The extraction is capacitance only, so wire and gate resistance are estimates from the kit's
+  sheet resistances (section 8.3 of `doc/design.md`). A single RC extraction, run outside the
+  sign-off, gave 0.6 dB less gain at tt than the capacitance-only one, most of it (0.44 dB) in
+  the vss return of the CS sources, and a core current 4 % lower (section 8.5 of
+  `doc/design.md`).
+- The cascode's peak drain-source voltage at full swing (up to 3.3 V) is reported, not judged,
+  and its lifetime effect is not assessed (section 4.4).
 - The board network is lumped, with Q = 20 inductors and no package or bond wire.
 - Mismatch is run on the step rows only (30 samples at each locked corner).
-- The crossings of the ranges beyond the six corners (run X2) were run once outside the
-  sign-off, before the model existed, so they hold no model figure.
+- The crossings of the ranges beyond the six corners (run X3) are run outside the sign-off and
+  hold no model figure.
 - There is no power-down mode, no ESD protection and no pad ring. A power-down mode with a
   defined wake-up and a second band near 900 MHz are later work.
 
-The plots of this datasheet are made by `doc/plots.py` from run M3 (`make plots RUN=... NAME=M3`),
+The plots of this datasheet are made by `doc/plots.py` from run R1 (`make plots RUN=... NAME=R1`),
 and each says so in its footer. The drawn core's picture is made by `layout/plot_core.py`.

@@ -83,7 +83,7 @@ The half-cell's devices and the reasons for their sizes are given below.
 
 | Device | Size | Reason |
 |---|---|---|
-| Cc | cap_mim_m3_1, 7.05 x 7.05 um (104 fF) | half of the unit's input divider k = Cc/(Cc + Cg) of about 0.9 |
+| Cc | cap_mim_m3_1, 7.05 x 7.85 um (116 fF) | half of the unit's input divider k = Cc/(Cc + Cg), about 0.87 against the gate and its drawn straps and wiring |
 | Riso | res_high_po, 0.35 x 19 um (20 kohm) | isolates the gate from the switch and vbias at RF, against about 1 kohm of gate node at 1.9 GHz |
 | CS | nfet_01v8, 12/0.15, two 6 um fingers | half of the unit's 24/0.15, gm 3.7 mS at 0.5 mA |
 | cascode | nfet_01v8, 16/0.15, two 8 um fingers | 4/3 of the CS, so its Vdsat at the peak current stays near 0.2 V |
@@ -451,14 +451,17 @@ signoff/erdix_array.toml erdix_array` on 2026-12-21.
 
 | Net | Capacitance | Main parts |
 |---|---|---|
-| rfin | 338 fF | 150 fF shunt (vss 78, vcas 36, s 31, rfout 4), 188 fF across the 32 coupling capacitors |
+| rfin | 369 fF | 161 fF shunt (vss 85, vcas 36, s 34, rfout 4), 208 fF across the 32 coupling capacitors |
 | rfout | 286 fF | x 113, vss 102, vcas 43, s 19 |
 | vcas | 561 fF | vss 423 (the row lines over the substrate and the MIM bottom plates), rfout 43, rfin 36 |
-| all nets | 1946 fF | |
+| g of one half-cell | 11.2 fF | rfin 6.0, vss 4.2, vcas 0.5, x 0.4 |
+| all nets | 1977 fF | |
 
-The 188 fF across the coupling capacitors (5.4-6.0 fF a capacitor) equals the MIM model's
+The 208 fF across the coupling capacitors (5.4-6.5 fF a capacitor) equals the MIM model's
 perimeter term, so the extraction may count that fringe twice. It raises k by about 0.5 % and
-the gain by about 0.05 dB, and is left as extracted.
+the gain by about 0.05 dB, and is left as extracted. The gate straps of section 8.3 added
+1.7 fF to each g net, mostly to vss, and Cc grew from 7.05 x 7.05 um to 7.05 x 7.85 um to keep
+the array's transconductance (`doc/failures.md`, entry 4.6).
 
 ### 8.3 vcas decoupling and gate contacts
 
@@ -512,7 +515,7 @@ The sign-off extracts capacitance only. An RC extraction with Magic was run once
 outside the project's flow, with a copy of `signoff/erdix.toml` whose array has
 `parasitics = "rc"` (in `build/`, not committed), at tt on 2026-12-21. A single `.ac` at code 16
 was then run with the resistances of chosen nets set to 1 mohm, on the landed core of
-2026-12-20 and on this one. Magic lumps each gate finger at one terminal, so it overstates the
+2026-12-20 and on this one at commit 5991e81, before Cc grew (section 8.2). Magic lumps each gate finger at one terminal, so it overstates the
 gate resistance of both. The results are given below.
 
 | Case | Landed core | This core |
@@ -558,8 +561,8 @@ DFT over whole periods of each window. Because ngspice's own time points fall be
 the grid, `linearize` scales a 1.9 GHz sine by up to cos(pi/32), 0.04 dB, at the source and at
 the output alike, so the output is corrected by the source's known amplitude. The bench checks
 each window's two halves against each other and prints the largest difference as
-settle_drift_db (0.002-0.006 dB in run M3, `signoff run signoff/erdix.toml --only spec` of
-2026-12-20).
+settle_drift_db (0.002-0.012 dB in run R1, `signoff run signoff/erdix.toml --only spec` of
+2026-12-21).
 
 The top of each code's sweep comes from its coarse pass: the model, fitted to the coarse points,
 finds the drive at which the test signal's average output is 3 dB below the 1 dB point, and the
