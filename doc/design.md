@@ -536,6 +536,25 @@ s node reads the same voltage. What remains is the vss return of the CS sources:
 in both cores, and a core current 4 % below the C-only figure, because each unit's source sits
 a few millivolts above the replica's. It is the first item for a later redraw of the half-cell.
 
+### 8.6 Figures before and after the repairs
+
+The repairs of sections 8.3 and 8.4 and the larger Cc of section 8.2 moved the main figures as
+below. Before is run M3 (`signoff run signoff/erdix.toml --only spec` at commit ae68eb4,
+2026-12-20), after is run R1 (the same command at commit 4e0c84b, 2026-12-21), both with the
+array extracted.
+
+| Figure | tt before | tt after | Worst before | Worst after |
+|---|---|---|---|---|
+| Gain at code 16 | 13.82 dB | 13.94 dB | 12.37 dB (ff_hot) | 12.55 dB (ff_hot) |
+| Largest step error, N = 4..16 | 0.079 dB | 0.073 dB | 0.130 dB (ff_hot) | 0.120 dB (ff_hot) |
+| Largest step error over 150 mismatch samples | | | 0.161 dB | 0.135 dB |
+| S11, 1.7-2.1 GHz, every code | -11.58 dB | -11.00 dB | -11.10 dB (ff_cold) | -10.61 dB (ss_hot) |
+| Output power at the compression drive | +3.83 dBm | +3.84 dBm | +3.61 dBm (ss_cold) | +3.64 dBm (ss_cold) |
+| Output 1 dB compression point, code 16 | +9.12 dBm | +9.25 dBm | +7.26 dBm (ss_cold) | +7.51 dBm (ss_cold) |
+
+The 1 dB point of run M3 was referenced to the lowest sweep level, and that of run R1 to the
+`.ac` gain, a change that alone moves it by about +0.01 dB on the same sweep.
+
 ## 9. Model
 
 ### 9.1 Transistor sweeps
