@@ -13,7 +13,7 @@ come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-20 with the 
 the extracted array. A fourth review went through the landed core and model after every row
 had been signed off, and its cases (D1-D3, M1-M2 and the minor ones) close the table. Results
 marked R1 come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-21 at commit
-4e0c84b, S4 from ``signoff run signoff/erdix_array.toml`` of the same commit, and X3 from
+4e0c84b, S4 from ``signoff run signoff/erdix_array.toml`` of the same commit, and X4 from
 ``make crossings`` of the same day. The table lists each case in the order of the reviews,
 with two rows for the drawn core and the crossings before the fourth review's.
 
@@ -160,7 +160,9 @@ with two rows for the drawn core and the crossings before the fourth review's.
      - The crossings live in ``crossings/erdix.toml``, outside signoff/, and are run by
        ``make crossings``.
      - ``make crossings`` (22 min wall with three processes, run X2 in doc/crossings.md),
-       outside CI; the CI run S3 takes 11 min 56 s wall and 69.7 CPU-minutes.
+       outside CI; the CI run S3 takes 11 min 56 s wall and 69.7 CPU-minutes. On the
+       repaired core ``make crossings`` (X4) takes 22 min wall and 62 CPU-minutes, and the
+       spec rows of ``signoff/erdix.toml`` (R1) 12 min wall and 81 CPU-minutes.
    * - T4. Meaning of compression in the ACLR and EVM rows. The compression row's drive and
        the output 1 dB point lie up to 4 dB apart, about 8 dB of third-order ACLR.
      - Serious
@@ -188,7 +190,7 @@ with two rows for the drawn core and the crossings before the fourth review's.
      - The centroid printout of ``make layout``: every unit's two halves at (x, y) and
        (94.755 - x, 110.3 - y) um, centroid 0.000 um from the centre (47.378, 55.150) um; the
        script stops on any other. Step error over 150 mismatch samples, extracted (S3):
-       0.161 dB (limit 0.5 dB).
+       0.161 dB (limit 0.5 dB); 0.135 dB on the repaired core (R1).
    * - L2. Crossings of the specification's ranges (slow and cold, fast and hot at low
        supply, passives against transistors), outside the five corners.
      - Serious
@@ -197,7 +199,11 @@ with two rows for the drawn core and the crossings before the fourth review's.
      - ``make crossings`` on the extracted array (run X2 of 2026-12-20, doc/crossings.md):
        every row met at all 18 crossings. Worst cases gain 11.89 dB (ff_hot_1v62), Pout
        +3.58 dBm (ff_cold_highres_1v62), S11 -10.96 dB (ff_cold_1v62), stress 1.03 V
-       (ff_cold_highres). No block was mended and no corner added.
+       (ff_cold_highres). No block was mended and no corner added. Rerun on the repaired core
+       (X4): every row met at all 18 crossings, gain 12.09 dB (ff_hot_1v62), Pout +3.60 dBm
+       (ff_cold_highres_1v62), S11 -10.51 dB (ff_cold_1v62), stress at full swing 1.62 V
+       (ff_cold), pin spread 0.050 dB; 30 mismatch samples at ff_hot_1v62 (X5) give a
+       largest step error of 0.143 dB.
    * - D1. Stress and peak Vds taken 5 dB below full swing. The compression bench measured
        them at the compression drive D (+3.8 dBm out), while the envelope's peaks at the
        model's points reach well above the 1 dB point. At ff_cold, D + 10 dB gave 3.11 V peak

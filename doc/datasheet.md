@@ -108,7 +108,7 @@ signoff labels these rows "on the schematic" because three of the four blocks ar
 |---|---|---|
 | R1 | `signoff run signoff/erdix.toml --only spec`, at commit 4e0c84b | 2026-12-21 |
 | S4 | `signoff run signoff/erdix_array.toml`, at commit 4e0c84b | 2026-12-21 |
-| X3 | `make crossings`, 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`) | 2026-12-21 |
+| X4 | `make crossings`, 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`) | 2026-12-21 |
 
 ### 4.2 Gain and steps
 
@@ -285,7 +285,7 @@ The items below are estimates or lie outside what was simulated.
   and its lifetime effect is not assessed (section 4.4).
 - The board network is lumped, with Q = 20 inductors and no package or bond wire.
 - Mismatch is run on the step rows only (30 samples at each locked corner).
-- The crossings of the ranges beyond the six corners (run X3) are run outside the sign-off and
+- The crossings of the ranges beyond the six corners (run X4) are run outside the sign-off and
   hold no model figure.
 - There is no power-down mode, no ESD protection and no pad ring. A power-down mode with a
   defined wake-up and a second band near 900 MHz are later work.
