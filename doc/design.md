@@ -372,15 +372,15 @@ its own top level, so that the probes still resolve on the extracted array.
 
 ### 7.4 Idle
 
-The idle bench proves that the bias starts and is stable (design review, findings R4 and R6).
-It runs at code 16 with every enable following the supply and no RF drive. VDD ramps from 0 to
-its corner value twice, in 10 ns and in 10 us, one transient each. Each ramp settles for 2 us,
-and the current is then taken over a 0.5 us window. After the window a 20 uA, 20 ns current
-pulse is injected into the beta multiplier's gate line u, which moves every bias of the IP. In
-the fast transient the beta multiplier is afterwards held in its zero-current state (u at 0 V,
-the PMOS gate line q at VDD, through ideal switches in the bench) for 0.5 us at constant VDD and then
-released. Every window is read on a 1 ns grid by index, so the bench prints no measure of its own and
-only the named figures below appear in the run's output.
+The idle bench proves that the bias starts and is stable (design review, findings R4 and R6). It
+runs at code 16 with every enable following the supply and no RF drive. VDD ramps from 0 to its
+corner value twice, in 10 ns and in 10 us, one transient each. Each ramp settles for 2 us, and
+the current is then taken over a 0.5 us window. After the window a 20 uA, 20 ns current pulse is
+injected into the beta multiplier's gate line u, which moves every bias of the IP. In the fast
+transient the beta multiplier is afterwards held in its zero-current state (u at 0 V, the PMOS
+gate line q at VDD, through ideal switches in the bench) for 0.5 us at constant VDD and then
+released. Every window is read on a 1 ns grid by index, so the bench prints no measure of its
+own and only the named figures below appear in the run's output.
 
 | Figure | Meaning |
 |---|---|
@@ -513,10 +513,10 @@ sat up to 16 mV below the units near the pin.
 
 The sign-off extracts capacitance only. An RC extraction with Magic was run once as a check,
 outside the project's flow, with a copy of `signoff/erdix.toml` whose array has
-`parasitics = "rc"` (in `build/`, not committed), at tt on 2026-12-21. A single `.ac` at code 16
-was then run with the resistances of chosen nets set to 1 mohm, on the landed core of
-2026-12-20 and on this one at commit 5991e81, before Cc grew (section 8.2). Magic lumps each gate finger at one terminal, so it overstates the
-gate resistance of both. The results are given below.
+`parasitics = "rc"` (in `build/`, not committed), at tt on 2026-12-21. A single `.ac` at code 16 was then run
+with the resistances of chosen nets set to 1 mohm, on the landed core of 2026-12-20 and on this
+one at commit 5991e81, before Cc grew (section 8.2). Magic lumps each gate finger at one
+terminal, so it overstates the gate resistance of both. The results are given below.
 
 | Case | Landed core | This core |
 |---|---|---|
@@ -589,11 +589,11 @@ top is the whole dB at least 3 dB above the signal's highest peak there, as the 
 places it. Of these 3 dB, 2 dB are the margin that the sweep keeps above the peak, and 1 dB
 covers the coarse pass itself, which reads the 1 dB point up to 0.8 dB low from its 4 dB levels
 (+8.35 dBm against +9.13 dBm at tt). The bench prints the margin that the sweep really kept as
-sweep_margin_db, and the project row sweep_margin requires at least 2 dB. The D - 6 dB point is left out of the
-sweep and simulated on its own, so the agreement row compares the model with a transistor
-result that it was not fitted to.
+sweep_margin_db, and the project row sweep_margin requires at least 2 dB. The D - 6 dB point is
+left out of the sweep and simulated on its own, so the agreement row compares the model with a
+transistor result that it was not fitted to.
 
-At D - 6 dB the stage is still almost linear (0.03 dB compressed at tt in the runs of 9.4), so
+At D - 6 dB the stage is still almost linear (0.03 dB compressed at tt, design review finding M1), so
 a second point is held out where it compresses. The level of code 16 nearest its output 1 dB
 point stays in the staircase, and the bench marks it op1db in the sweep file once the sweep is
 measured. The fit leaves it out, and its knots stay about 3 dB apart across the gap. The 1 dB
@@ -646,8 +646,9 @@ seeded generator.
 
 The output 1 dB compression point op1db is read from every sweep level, the op1db level
 included: the output power where the gain has fallen 1 dB below G(N), the `.ac` gain,
-interpolated between the two levels that bracket it. In the tt run of 9.4 the lowest level's
-gain lies 0.007 dB above G(16), and taking G(16) as the reference moves op1db by 0.009 dB. The
+interpolated between the two levels that bracket it. In the tt sweep of 2026-12-21 on the core
+before its repairs, the lowest level's gain lies 0.007 dB above G(16), and taking G(16) as the
+reference moves op1db by 0.009 dB. The
 compression row's drive D is only about 0.2 dB into compression at tt.
 
 ### 9.3 Test signal
