@@ -4,7 +4,7 @@
 SHELL    := /bin/bash
 CONFIG   := signoff/erdix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := steps sparam compression idle model
+BENCHES  := steps sparam compression idle powerdown wake_gain model
 KIT       = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -77,7 +77,7 @@ test: pytest layout
 # then fails with signoff's own exit status.
 crossings: layout
 	@set -o pipefail; \
-	  signoff sim crossings/erdix.toml steps sparam compression idle --samples 0 \
+	  signoff sim crossings/erdix.toml steps sparam compression idle powerdown --samples 0 \
 	    --out build/crossings -j 3; status=$$?; \
 	  python3 crossings/table.py | tee build/crossings/crossings.md || exit 1; \
 	  exit $$status

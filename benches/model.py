@@ -63,6 +63,7 @@ def circuit_lines():
         f".include {ROOT / 'spice/erdix.spice'}",
         f".include {ROOT / 'benches/fixture/pa_load.spice'}",
         f".include {ROOT / 'benches/fixture/enables.spice'}",
+        f".include {ROOT / 'benches/fixture/pd.spice'}",
     ]
 
 

@@ -2,7 +2,7 @@
 * model_small.sp  Erdix small-signal gain and output noise, codes 16 and 8
 * ------------------------------------------------------------------------------------------
 * circuit.spice is written into the run folder by benches/model.py: the corner's header, the
-* netlist of the four blocks, the top level, the board and the enable sources.
+* netlist of the four blocks, the top level, the board, the enable sources and the pd driver.
 .include circuit.spice
 
 * ------------------------------------------------------------------------------------------
@@ -17,7 +17,7 @@ Vens    ensrc 0     0
 .csparam vsupc = {vdd}
 
 Xdut    rfin  rfp   en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ vdd 0 erdix
++ pd vdd 0 erdix
 Xfix    vsup  vdd   rfp   out   erdix_board
 
 * KLU breaks .noise in this ngspice, so the sparse solver is used throughout.

@@ -2,8 +2,8 @@
 * model_stair.sp  Erdix staircase of drive levels at one code
 * ------------------------------------------------------------------------------------------
 * benches/model.py writes both includes into the run folder: circuit.spice (header, netlist,
-* top level, board, enables) and stimulus.spice (the envelope, the code, the stop time and the
-* saved nodes, which name an off unit's gate by the netlist's own naming).
+* top level, board, enables, pd driver) and stimulus.spice (the envelope, the code, the stop
+* time and the saved nodes, which name an off unit's gate by the netlist's own naming).
 .include circuit.spice
 .include stimulus.spice
 
@@ -19,7 +19,7 @@ Vens    ensrc 0     0
 .csparam vsupc = {vdd}
 
 Xdut    rfin  rfp   en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ vdd 0 erdix
++ pd vdd 0 erdix
 Xfix    vsup  vdd   rfp   out   erdix_board
 
 * ------------------------------------------------------------------------------------------

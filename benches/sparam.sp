@@ -4,6 +4,7 @@
 .include spice/erdix.spice
 .include benches/fixture/pa_load.spice
 .include benches/fixture/enables.spice
+.include benches/fixture/pd.spice
 
 * ------------------------------------------------------------------------------------------
 * Circuit
@@ -16,7 +17,7 @@ Vens    ensrc 0     0
 .csparam vsupc = {vdd}
 
 Xdut    rfin  rfp   en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ vdd 0 erdix
++ pd vdd 0 erdix
 Xfix    vsup  vdd   rfp   out   erdix_board
 
 * ------------------------------------------------------------------------------------------
@@ -116,10 +117,31 @@ if not (icore > 0)
   quit 1
 end
 
+* ------------------------------------------------------------------------------------------
+* Power-down, code 16
+* ------------------------------------------------------------------------------------------
+* The modulator sees the same load; the PA sees an isolated input.
+let pds11 = 1000
+let pds21 = 1000
+alter @vpd[pwl] = [ 0 $&vsupc ]
+sp lin 591 0.1e9 6e9
+let f = real(frequency)
+let inb = (f ge 1.7e9 - 1) and (f le 2.1e9 + 1)
+let s11db = db(mag(s_1_1))
+let s21db = db(mag(s_2_1))
+let s11band = s11db*inb - 1000*(1 - inb)
+let at19 = abs(f - 1.9e9) lt 1
+let const.pds11 = vecmax(s11band)
+let const.pds21 = vecmax(s21db*at19 - 1000*(1 - at19))
+wrdata sparam_pd s11db s21db
+setplot const
+
 * report
 echo "s11_max_db = $&s11max"
 echo "k_min = $&kmin"
 echo "delta_max = $&dmax"
 echo "icore_ma = $&icore"
+echo "pd_s11_max_db = $&pds11"
+echo "pd_s21_db = $&pds21"
 .endc
 .end

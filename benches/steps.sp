@@ -4,6 +4,7 @@
 .include spice/erdix.spice
 .include benches/fixture/pa_load.spice
 .include benches/fixture/enables.spice
+.include benches/fixture/pd.spice
 
 * ------------------------------------------------------------------------------------------
 * Circuit
@@ -16,7 +17,7 @@ Vens    ensrc 0     0
 .csparam vsupc = {vdd}
 
 Xdut    rfin  rfp   en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ vdd 0 erdix
++ pd vdd 0 erdix
 Xfix    vsup  vdd   rfp   out   erdix_board
 
 * ------------------------------------------------------------------------------------------

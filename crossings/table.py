@@ -27,6 +27,11 @@ COLUMNS = [
     ("Supply power (mW)",        "idle.pdc_mw"),
     ("Start-up current (mA)",    "idle.icore_min_ma"),
     ("Kick settling (ns)",       "idle.kick_settle_ns"),
+    ("Off current (uA)",         "powerdown.ipd_ua"),
+    ("Wake time (ns)",           "powerdown.wake_ns"),
+    ("Wake overshoot (x)",       "powerdown.overshoot_wake"),
+    ("Ramp overshoot (x)",       "powerdown.overshoot_ramp"),
+    ("Stress, off (V)",          "powerdown.pd_vdg_v"),
 ]
 
 PROCESS_ORDER = {"tt": 0, "ss": 1, "ff": 2}

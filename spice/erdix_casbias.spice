@@ -1,20 +1,40 @@
 * ------------------------------------------------------------------------------------------
 * erdix_casbias.spice  Erdix cascode gate bias vcas
 * ------------------------------------------------------------------------------------------
-.subckt erdix_casbias icas vcas vdd vss
+.subckt erdix_casbias icas vcas pd vdd vss
 
 * Replica stack
 * unit cascode's L, 2.4 x its current density: part of x_k's margin
 XMc     icas  icas  n     vss   sky130_fd_pr__nfet_01v8      w=0.6 l=0.15
 + ad=0.17 as=0.17 pd=1.78 ps=1.78
 * short triode CS replica: its Vds follows the CS overdrive
-XMt     n     icas  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.18
+XMt     n     icas  nf    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.18
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+* stack cut in power-down
+* 4/0.15: about 4 mV at icas, a small part of x_k's margin
+XMf     nf    pdb   vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output filter
 * about 2.3 kohm: 10 MHz low-pass with the 6.7 pF on vcas, on the stack and mirror noise
 XRf     icas  vcas  vss         sky130_fd_pr__res_high_po    w=1 l=6
 * about 1 pF; the other 5.7 pF on vcas sit in the drawn core, beside the rows
 XCd     vcas  vss               sky130_fd_pr__cap_mim_m3_1   w=22 l=22
+
+* ------------------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------------------
+
+* pd inverter
+XMin    pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMip    pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* vcas to vdd
+* The cascodes then hold about 0 V and the replica conducts from the first ns of a wake-up.
+* 2/0.15: about 1 kohm against 6.7 pF
+XMvp    vcas  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends erdix_casbias

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * erdix_cgm.spice  Erdix constant-gm bias, cascoded beta multiplier
 * ------------------------------------------------------------------------------------------
-.subckt erdix_cgm ibias icas vdd vss
+.subckt erdix_cgm ibias icas pd vdd vss
 
 * ------------------------------------------------------------------------------------------
 * NMOS core
@@ -89,9 +89,9 @@ XM6     icas  q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=48 l=2 nf=8
 
 * The start-up acts by DC, never by coupling, so it works at any VDD ramp rate.
 
-* always-on pull-up
+* pull-up, off in power-down
 * 0.42/8 regular pfet: 0.3-2 uA, still weak at ff_hot
-XMs1    s     vss   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=8
+XMs1    s     pd    vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense on t
@@ -103,5 +103,58 @@ XMs2    s     t     vss   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15
 * 1/0.5: strong with s at 1-1.6 V, off in operation
 XMs3    r     s     vss   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------------------
+* vcas interlock
+* ------------------------------------------------------------------------------------------
+
+* While vcas is still low after a fast supply ramp, ibias would drive vbias to the rail and
+* the units would follow vcas up to twice their current. A copy of the cascode bias stack,
+* on the same node icas, holds vbias at vss until it sinks more than a quarter of icas.
+
+* quarter of icas: releases about 0.1 V below the stack's own level
+XM7     h     q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12 l=2 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* copy of the erdix_casbias stack
+XMdc    h     icas  hn    vss   sky130_fd_pr__nfet_01v8      w=0.6 l=0.15
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMdt    hn    icas  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.18
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vbias hold
+* 2/0.15: sinks the whole ibias at about 0.1 V
+XMh     ibias h     vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------------------
+
+* pd pull-up
+* 0.42/8: an open pd pin leaves the driver off; 0.3-2 uA only while pd is driven low
+XMpu    pd    vss   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=8
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pd inverter
+XMin    pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMip    pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* zero-current hold: PMOS gate line at vdd, NMOS gate line at vss
+XMq     q     pdb   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu     u     pd    vss   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* injector held off
+XMss    s     pd    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vbias to vss
+* 2/0.15: about 0.5 kohm against the 6.6 pF of vbias and the unit gates
+XMvb    ibias pd    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends erdix_cgm
