@@ -37,15 +37,15 @@ set wr_singlescale
 setplot const
 
 * period, grid and times
-* A T/16 grid reads the settled tone gain within 0.01 dB of .ac at tt.
+* A T/16 grid reads the settled tone gain 0.017 dB above .ac at tt, T/32 0.006 dB.
 let f0    = 1.9e9
 let tp    = 1/f0
 let npp   = 16
 let dt    = tp/npp
-let trel  = 100e-9
+let trel  = 30e-9
 let tend  = trel + 1.2e-6
-let tpu   = 100e-9
-let tdrv  = tpu + 200e-9
+let tpu   = 80e-9
+let tdrv  = tpu + 150e-9
 
 * tone
 * -30 dBm available: linear, and far below the compression drive
@@ -148,7 +148,7 @@ let woc = ioc[nw,nl-1] - ioc[0,nl-1-nw]
 let wos = ios[nw,nl-1] - ios[0,nl-1-nw]
 let wsc = isc[nw,nl-1] - isc[0,nl-1-nw]
 let wss = iss[nw,nl-1] - iss[0,nl-1-nw]
-let gt  = db(2*sqrt(woc^2 + wos^2)/sqrt(wsc^2 + wss^2))
+let gw  = db(2*sqrt(woc^2 + wos^2)/sqrt(wsc^2 + wss^2))
 let ict = 1000*(iic[nw,nl-1] - iic[0,nl-1-nw])/tp
 let tc  = time[nw/2,nl-1-nw/2]
 let vpc = v(pd)[nw/2,nl-1-nw/2]
@@ -174,20 +174,20 @@ if kw lt kpd
 end
 if kw lt nc - 1
   let const.wake = 1e9*(tc[kw] - tpd)
-  let const.gerr = abs(gt[kw] - const.gss)
+  let const.gerr = abs(gw[kw] - const.gss)
 end
 let const.tpd = tpd
 
 * gain rise and off-state gain
 let after  = idx ge kpd
-let const.grise = vecmax(gt*after - 1000*(1 - after)) - const.gss
+let const.grise = vecmax(gw*after - 1000*(1 - after)) - const.gss
 let before = (tc ge trel/2)*(tc lt trel)
-let const.goff  = vecmax(gt*before - 1000*(1 - before))
+let const.goff  = vecmax(gw*before - 1000*(1 - before))
 
 * settled end
 * The last 10 ns against .ac and .op: the error of the grid and of the settling.
 let ntail = floor(10e-9/dt + 0.5)
-let const.gend = mean(gt[nc-1-ntail,nc-1]) - const.gss
+let const.gend = mean(gw[nc-1-ntail,nc-1]) - const.gss
 let const.iend = mean(ict[nc-1-ntail,nc-1])
 
 * plot file
@@ -201,7 +201,7 @@ while m < nf
   let k = m*nfile
   let time_ns[m]  = 1e9*(tc[k] - tpd)
   let icore_ma[m] = ict[k]
-  let gain_db[m]  = gt[k]
+  let gain_db[m]  = gw[k]
   let m = m + 1
 end
 setscale time_ns
@@ -213,7 +213,7 @@ destroy $lplot $tplot
 * Power-down under the compression drive
 * ------------------------------------------------------------------------------------------
 * Drive D as in the compression bench. Started from .op with pd low; pd rises at tpu.
-* On: 24 periods from 120 periods on (the bias and Cc settled). Off: 100-200 ns after tpu.
+* On: 24 periods from 120 periods on (the bias and Cc settled). Off: 100-150 ns after tpu.
 let pin  = 4 - gss
 let vamp = sqrt(8*50*1e-3*10^(pin/10))
 let vsinamp = 0
@@ -252,7 +252,7 @@ end
 let kon = 120*npp
 let non = 24*npp
 let koff = floor((tpu + 100e-9)/dt + 0.5)
-let noff = floor(100e-9/tp + 0.5)*npp
+let noff = floor(50e-9/tp + 0.5)*npp
 let nl = length(time)
 if not (nl ge koff + noff)
   echo "wake_gain: drive: the uniform grid has $&nl points, fewer than the off window needs"

@@ -34,12 +34,17 @@ REFERENCE      = "tt"
 BAND_GHZ       = (1.7, 2.1)
 S11_LIMIT_DB   = -8.0
 K_LIMIT        = 1.0
+WAKE_CORNERS   = ("tt", "ss_cold")
+WAKE_ERROR_DB  = 0.2
+WAKE_RISE_DB   = 0.5
 
 # The command log prints its figures to three decimals.
 AGREE_DB       = 0.002
 
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
 SPARAM_COLUMNS = ("frequency", "s11db", "kr", "dd")
+WAKE_COLUMNS   = ("time_ns", "icore_ma", "gain_db")
+WAKE_FIGURES   = ("wake_gain_ns", "gain_final_db", "icore_ma")
 STEP_LINE      = re.compile(r"^code\s+(\d+)\s+gain\s+(\S+)\s+dB\s*$")
 FIGURE_LINE    = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 CELL_TITLE     = re.compile(r"^\* (\w+)(, extracted by Magic)?$", re.MULTILINE)
@@ -150,14 +155,13 @@ def read_steps(path):
     return np.array([gains[code] for code in CODES])
 
 
-def read_sparam(path, code):
-    """Columns frequency, s11db, kr and dd of one code's wrdata file, by header name."""
-    data = path / f"sparam_code{code}"
+def read_columns(data, names):
+    """Named columns of a wrdata file with a header line."""
     lines = [line for line in read_text(data).splitlines() if line.strip()]
     if not lines:
         raise PlotError(f"{data}: empty")
     header = lines[0].split()
-    absent = [name for name in SPARAM_COLUMNS if name not in header]
+    absent = [name for name in names if name not in header]
     if absent:
         raise PlotError(f"{data}: no column {', '.join(absent)} in the header")
 
@@ -167,8 +171,16 @@ def read_sparam(path, code):
         if len(fields) != len(header):
             raise PlotError(f"{data} line {line}: {len(fields)} columns, not {len(header)}")
         rows.append([number(field, f"{data} line {line}") for field in fields])
+    if not rows:
+        raise PlotError(f"{data}: a header and no rows")
     table = np.array(rows)
-    columns = {name: table[:, header.index(name)] for name in SPARAM_COLUMNS}
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def read_sparam(path, code):
+    """Columns frequency, s11db, kr and dd of one code's wrdata file, by header name."""
+    data = path / f"sparam_code{code}"
+    columns = read_columns(data, SPARAM_COLUMNS)
 
     frequency = columns["frequency"] / 1e9
     if len(frequency) < 2 or frequency[0] > BAND_GHZ[0] or frequency[-1] < BAND_GHZ[1]:
@@ -178,9 +190,9 @@ def read_sparam(path, code):
     return columns
 
 
-def read_figures(path):
-    """Figures printed as name = value in the model bench's command.log."""
-    log = path / "command.log"
+def read_figures(path, name="command.log"):
+    """Figures printed as name = value in a bench's log: command.log, or a deck's run.log."""
+    log = path / name
     figures = {}
     for line in read_text(log).splitlines():
         match = FIGURE_LINE.match(line.strip())
@@ -195,6 +207,25 @@ def expect(figures, name, value, where):
     if abs(figures[name] - value) > AGREE_DB:
         raise PlotError(f"{where}: {name} = {figures[name]:.3f} printed, {value:.3f} "
                         f"recomputed, so the plot would not show what the run measured")
+
+
+def read_wake(path):
+    """Core current and tone gain every 5 ns after release, and the figures of run.log."""
+    data = path / "wake_gain_curve"
+    columns = read_columns(data, WAKE_COLUMNS)
+    figures = read_figures(path, "run.log")
+    absent = [name for name in WAKE_FIGURES if name not in figures]
+    if absent:
+        raise PlotError(f"{path / 'run.log'}: no {', '.join(absent)} printed")
+
+    # A wake time left at its failing preset lies past the end of the curve.
+    time = columns["time_ns"]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise PlotError(f"{data}: the times do not rise")
+    if not time[0] < 0 < figures["wake_gain_ns"] < time[-1]:
+        raise PlotError(f"{data}: the wake time {figures['wake_gain_ns']:g} ns lies outside "
+                        f"{time[0]:g}-{time[-1]:g} ns")
+    return columns, figures
 
 
 # ------------------------------------------------------------------------------------------
@@ -408,6 +439,51 @@ def plot_spectrum(spectra, op1db, corner, source, run, out):
 
 
 # ------------------------------------------------------------------------------------------
+# Wake-up from power-down
+# ------------------------------------------------------------------------------------------
+def plot_wake_up(wake, corners, source, run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for axes in (top, bottom):
+        axes.axvline(0.0, color="dimgray", linewidth=0.8)
+        axes.grid(True, linewidth=0.4)
+
+    # Gain is drawn against each corner's own .ac gain, so the small errors near the end show.
+    bottom.axhspan(-WAKE_ERROR_DB, WAKE_ERROR_DB, color="tab:green", alpha=0.12, linewidth=0,
+                   label=f"\u00b1{WAKE_ERROR_DB:g} dB, error at the wake time")
+    bottom.axhline(WAKE_RISE_DB, color=LIMIT_COLOUR, linewidth=1.2,
+                   label=f"+{WAKE_RISE_DB:g} dB, highest rise")
+    # Each corner keeps its colour of the gain plot.
+    for corner in WAKE_CORNERS:
+        columns, figures = wake[corner]
+        colour = COLOURS[corners.index(corner) % len(COLOURS)]
+        time = columns["time_ns"]
+        error = columns["gain_db"] - figures["gain_final_db"]
+        wake_ns = figures["wake_gain_ns"]
+        top.plot(time, columns["icore_ma"], color=colour, linewidth=1.1,
+                 label=f"{corner}, {figures['icore_ma']:.2f} mA by .op")
+        bottom.plot(time, error, color=colour, linewidth=1.1,
+                    label=f"{corner}, final {figures['gain_final_db']:.2f} dB by .ac")
+        for axes in (top, bottom):
+            axes.axvline(wake_ns, color=colour, linewidth=0.9, linestyle="--")
+        bottom.plot(wake_ns, np.interp(wake_ns, time, error), "o", markersize=5,
+                    markerfacecolor="none", color=colour)
+        top.annotate(f"wake {wake_ns:.0f} ns", (wake_ns, 0.05), xytext=(3, 0),
+                     textcoords="offset points", xycoords=("data", "axes fraction"),
+                     fontsize=7, color=colour, rotation=90, va="bottom")
+
+    top.set_ylabel("Core current (mA)")
+    top.legend(fontsize=7, loc="center right")
+    bottom.set_ylabel("Tone gain less final (dB)")
+    bottom.set_ylim(-1.0, 1.0)
+    bottom.set_xlabel("Time after pd falls through vdd/2 (ns)")
+    start = max(wake[corner][0]["time_ns"][0] for corner in WAKE_CORNERS)
+    end = min(wake[corner][0]["time_ns"][-1] for corner in WAKE_CORNERS)
+    bottom.set_xlim(start, end)
+    bottom.legend(fontsize=7, loc="lower right")
+    save(figure, run, f"-30 dBm tone at 1.9 GHz, code 16, {source}", out / "wake_up.png")
+
+
+# ------------------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------------------
 def main():
@@ -436,6 +512,13 @@ def main():
         model_source = netlist_note(model_path)
         spectra = aclr_spectra(models[SPECTRUM_CODE], op1db[SPECTRUM_CODE],
                                read_figures(model_path), model_path / "command.log")
+
+        absent = [corner for corner in WAKE_CORNERS if corner not in corners]
+        if absent:
+            raise PlotError(f"{folder}: no rows at {', '.join(absent)}")
+        wake = {corner: read_wake(bench_folder(folder, "wake_gain", corner))
+                for corner in WAKE_CORNERS}
+        wake_source = netlist_note(bench_folder(folder, "wake_gain", REFERENCE))
     except (PlotError, SweepError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 2
@@ -444,6 +527,7 @@ def main():
     plot_sparam(sparam, sparam_source, run, out)
     plot_am_am_pm(sweep, models, op1db, model_source, run, out)
     plot_spectrum(spectra, op1db[SPECTRUM_CODE], sweep.corner, model_source, run, out)
+    plot_wake_up(wake, corners, wake_source, run, out)
     return 0
 
 

@@ -4,20 +4,22 @@
 .subckt erdix_casbias icas vcas pd vdd vss
 
 * Replica stack
+* Three fingers at three unit currents: the density of one, a third of its resistance, so
+* vcas reaches its level within tens of ns at wake-up.
 * unit cascode's L, 2.4 x its current density: part of x_k's margin
-XMc     icas  icas  n     vss   sky130_fd_pr__nfet_01v8      w=0.6 l=0.15
-+ ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMc     icas  icas  n     vss   sky130_fd_pr__nfet_01v8      w=1.8 l=0.15 nf=3
++ ad=0.35 as=0.35 pd=3.56 ps=3.56
 * short triode CS replica: its Vds follows the CS overdrive
-XMt     n     icas  nf    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.18
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMt     n     icas  nf    vss   sky130_fd_pr__nfet_01v8      w=1.26 l=0.18 nf=3
++ ad=0.24 as=0.24 pd=2.84 ps=2.84
 * stack cut in power-down
-* 4/0.15: about 4 mV at icas, a small part of x_k's margin
-XMf     nf    pdb   vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 12/0.15: about 4 mV at icas, a small part of x_k's margin
+XMf     nf    pdb   vss   vss   sky130_fd_pr__nfet_01v8      w=12 l=0.15 nf=3
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * Output filter
-* about 2.3 kohm: 10 MHz low-pass with the 6.7 pF on vcas, on the stack and mirror noise
-XRf     icas  vcas  vss         sky130_fd_pr__res_high_po    w=1 l=6
+* about 1.15 kohm: 20 MHz low-pass with the 6.7 pF on vcas, on the stack and mirror noise
+XRf     icas  vcas  vss         sky130_fd_pr__res_high_po    w=2 l=6
 * about 1 pF; the other 5.7 pF on vcas sit in the drawn core, beside the rows
 XCd     vcas  vss               sky130_fd_pr__cap_mim_m3_1   w=22 l=22
 

@@ -80,8 +80,9 @@ XMc5    ibias r     m5    vdd   sky130_fd_pr__pfet_01v8_lvt  w=288 l=0.5 nf=48
 * icas to erdix_casbias
 * Not cascoded: vcas (1.17-1.37 V) leaves no room for a cascode at 1.62 V. It sags 8-15 %
 * at the hot corners at 1.62 V, which lowers x_k only a little.
-XM6     icas  q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=48 l=2 nf=8
-+ ad=6.96 as=8.7 pd=50.32 ps=62.9
+* 3 x M3: a stiff stack brings vcas to its level within tens of ns at wake-up
+XM6     icas  q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=144 l=2 nf=24
++ ad=20.88 as=22.62 pd=150.96 ps=163.54
 
 * ------------------------------------------------------------------------------------------
 * Start-up
@@ -100,19 +101,20 @@ XMs2    s     t     vss   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * injector on the PMOS gate line
-* 1/0.5: strong with s at 1-1.6 V, off in operation
-XMs3    r     s     vss   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/2: weak, so the loop leaves zero current without overshoot; off in operation
+XMs3    r     s     vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=2
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------------------
 * vcas interlock
 * ------------------------------------------------------------------------------------------
 
-* While vcas is still low after a fast supply ramp, ibias would drive vbias to the rail and
-* the units would follow vcas up to twice their current. A copy of the cascode bias stack,
-* on the same node icas, holds vbias at vss until it sinks more than a quarter of icas.
+* While vcas is still low after a fast supply ramp or a wake-up, ibias would drive vbias to
+* the rail and the units would follow vcas up to twice their current. A copy of one finger of
+* the cascode bias stack, on the same node icas, holds vbias at vss until it sinks more than
+* a quarter of a unit current.
 
-* quarter of icas: releases about 0.1 V below the stack's own level
+* a quarter of the copy's current: releases about 0.1 V below the stack's own level
 XM7     h     q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12 l=2 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
