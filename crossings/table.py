@@ -92,7 +92,8 @@ def load_summary(path):
         lines = path.read_text(encoding="utf-8").splitlines()
     except OSError as error:
         fail(f"cannot read {path}: {error}")
-    # signoff's own table, keyed by each row's about text
+    # signoff's own table, keyed by each row's about text and limit, since two rows may share
+    # an about text and differ in their limit (a row at tt only beside the same at every corner)
     summary = {}
     for line in filter(None, lines[2:]):
         cells = [cell.strip() for cell in line.replace("\\|", "\x00").strip("|").split("|")]
@@ -100,8 +101,18 @@ def load_summary(path):
         if len(cells) != 8:
             fail(f"{path}: unexpected line {line!r}")
         about, limit, worst, unit, where, least, greatest, status = cells
-        summary[about] = dict(limit=limit, worst=worst, unit=unit, where=where, status=status)
+        summary[(about, limit)] = dict(limit=limit, worst=worst, unit=unit, where=where,
+                                       status=status)
     return summary
+
+
+def limit_text(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    return ", ".join(bounds) or "no limit"
 
 
 # ------------------------------------------------------------------------------------------
@@ -189,7 +200,7 @@ def main():
     print("| Row | Limit | Worst | Unit | Corner | Conditions | Status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows:
-        entry = summary.get(row.get("about", ""))
+        entry = summary.get((row.get("about", ""), limit_text(row)))
         if entry is None:
             continue
         worst, where = entry["worst"], entry["where"]

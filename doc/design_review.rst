@@ -14,8 +14,12 @@ the extracted array. A fourth review went through the landed core and model afte
 had been signed off, and its cases (D1-D3, M1-M2 and the minor ones) close the table. Results
 marked R1 come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-21 at commit
 4e0c84b, S4 from ``signoff run signoff/erdix_array.toml`` of the same commit, and X4 from
-``make crossings`` of the same day. The table lists each case in the order of the reviews,
-with two rows for the drawn core and the crossings before the fourth review's.
+``make crossings`` of the same day. The plan of the power-down mode was reviewed before it was
+built, and its cases (P1-P4) end the table. Results marked R2 come from ``signoff run
+signoff/erdix.toml --only spec`` of 2026-12-21 at commit 1d093dc, S5 from ``signoff run
+signoff/erdix_array.toml`` of the same commit, and X6 from ``make crossings`` of the same
+commit. The table lists each case in the order of the reviews, with two rows for the drawn core
+and the crossings before the fourth review's.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +271,45 @@ with two rows for the drawn core and the crossings before the fourth review's.
        peak.
      - Model bench (R1): OP1dB +9.25 dBm at tt, sweep_margin 2.33-3.56 dB; pytest case
        ``sweep_ac_step.csv``; S4 prints array_area 24,451 um2.
+   * - P1. Wake-up overshoot from the planned off state. With vbias and vcas both held at vss,
+       ibias lifts vbias in about 25 ns while icas lifts vcas in 130-250 ns, so the replica's
+       cascode is starved and the core current peaked at 2.09 x final at tt and 2.69 x at
+       ff_cold. The same happened after a 10 ns VDD ramp with pd low.
+     - Serious
+     - In power-down vcas is pulled to vdd and the casbias stack cut. A vcas interlock in
+       erdix_cgm (a copy of one stack finger on icas) holds vbias at vss until vcas is within
+       about 0.1 V of its level, for the ramp and the wake-up alike. The tone through the
+       wake-up then showed a second cause, the loop's own overshoot from a strong start-up
+       injector and a slow vcas (gain 0.90 dB above final at ff_cold): the injector is
+       weakened to 0.42/2 and icas and the stack run at three unit currents
+       (``doc/failures.md``, entries 5.1 and 5.2).
+     - Powerdown bench (R2): overshoot after release at most 1.0004 x, after a 10 ns ramp
+       at most 1.0001 x (limit 1.2 x), wake 224-423 ns. Wake_gain bench (R2): gain at the
+       wake time within 0.029 dB of final, at most 0.028 dB above it.
+   * - P2. Cascode stress in power-down above 1.8 V. With vcas at vss and rfout at vdd through
+       the choke, every cascode held 1.975 V drain-gate at ff_hot, in the state the chip
+       spends most of its life in.
+     - Serious
+     - The P1 fix: vcas at vdd in power-down, so the cascode holds about 0 V and the CS
+       drain-gate vcas less a threshold. Project row pd_stress at every corner over the
+       cascodes and the eight CS halves of units 0, 7, 8 and 15; the replica's gate-drain
+       voltage (vdd) is reported.
+     - Powerdown bench (R2): CS drain-gate 1.09-1.68 V (ff_hot), cascode -0.12 to -0.10 V,
+       replica 1.62-1.98 V (reported). Crossings (X6): the table of ``doc/crossings.md``.
+   * - P3. A power-down bench with RF would not fit CI. A tone over the 3 us wake window costs
+       at least 7.8 CPU-minutes a corner, and with the faults check's reruns at six corners
+       at least 140 CPU-minutes.
+     - Serious
+     - The locked rows, overshoot, stress, mode changes and the fault come from the powerdown
+       bench without RF (three transients on a 1 ns grid). The gain during wake-up is the
+       separate wake_gain bench, whose tone stops 1.2 us after release, with the final gain
+       from ``.ac``; no fault reruns it.
+     - R2: powerdown about 1.3 CPU-minutes a corner, wake_gain about 6-7. CI's wall and CPU
+       time are given in the issue's closing note.
+   * - P4. A receiver-based EVM reference cannot meet its own check. The test signal's
+       shaping filter spans about four symbols against the cyclic prefix, so after CP removal
+       and per-subcarrier equalisation it is 5.31 % from the ideal QPSK points.
+     - Serious
+     - EVM stays against the undistorted shaped signal; its own distance from the ideal
+       points is printed as signal_evm_pct and stated in the datasheet (finding M2).
+     - Model bench (R2): signal_evm_pct 5.43 % at every corner, EVM 2.46-3.02 %.

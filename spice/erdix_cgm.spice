@@ -114,7 +114,7 @@ XMs3    r     s     vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=2
 * the cascode bias stack, on the same node icas, holds vbias at vss until it sinks more than
 * a quarter of a unit current.
 
-* a quarter of the copy's current: releases about 0.1 V below the stack's own level
+* a quarter of a unit current: releases about 0.1 V below the stack's own level
 XM7     h     q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12 l=2 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 

@@ -8,14 +8,15 @@ amplifier (50 ohm load through an off-chip choke and L-match). The gain stage is
 single-ended cascode, split into 16 equal segments that share one drain. Sixteen static
 thermometer enable pins switch the segments, and code N is N pins high. A constant-gm beta
 multiplier biases the common-source gates through a replica mirror, and a replica stack sets
-the cascode gate voltage vcas.
+the cascode gate voltage vcas. Pin pd high holds both bias blocks at zero current and turns
+every segment off (section 10).
 
 ```
  vdd ───────┬──────────────────────────────────────────────────┐
             │                                                  │ choke Lch (board)
   erdix_cgm ┤ ibias ─► replica mirror ─ vbias ───────────┐     │
-            │ icas ──► erdix_casbias ── vcas ───────┐    │     │
-                                                    ▼    ▼     │
+    ▲       │ icas ──► erdix_casbias ── vcas ───────┐    │     │
+ pd ┴──────────────────────┘                        ▼    ▼     │
  rfin ──┬──────────────────────────────────►  erdix_array ─────┴── rfout ── board: Cp, DC block,
         │                                   16 x erdix_unit                 Lm, 50 ohm load
    erdix_term                               en0 .. en15 (drawn core)
@@ -35,6 +36,7 @@ The top subcircuit `erdix` has the ports below.
 | rfin | in | RF input from a 50 ohm source, DC at 0 V through the termination |
 | rfout | out | shared cascode drain, DC fed by the off-chip choke |
 | en0 .. en15 | in | static thermometer enables, 1.8 V CMOS, code N = N pins high |
+| pd | in | power-down, 1.8 V CMOS, high = off; a weak pull-up holds an open pin high |
 | vdd | supply | 1.62-1.98 V |
 | vss | supply | ground, also the RF ground |
 
@@ -47,8 +49,8 @@ Each block is one hand-written SPICE file in `spice/`, as listed below.
 | erdix_array.spice | 16 unit instances, replica mirror and vbias decoupling (the drawn core) |
 | erdix_unit.spice | one segment: two half-cells, select switch, pull-down, enable inverter |
 | erdix_half.spice | half a segment: Cc, Riso, CS and cascode |
-| erdix_cgm.spice | constant-gm beta multiplier with start-up |
-| erdix_casbias.spice | cascode gate bias vcas |
+| erdix_cgm.spice | constant-gm beta multiplier with start-up, vcas interlock and power-down switches |
+| erdix_casbias.spice | cascode gate bias vcas, with its power-down switches |
 
 The sign-off configuration supplies the four leaves (erdix_term, erdix_array, erdix_cgm,
 erdix_casbias) from their own files, so `erdix.spice` includes none of them. The array file
@@ -145,7 +147,7 @@ array from its extraction (section 8).
 erdix_cgm is a 1:4 beta multiplier with Rb in res_high_po. M1 (1 x W, a diode through its
 cascode Mc1) and M2 (4 x W, its source on Rb) share the gate u. The PMOS mirror M3/M4 forces
 equal currents, so Vgs1 - Vgs2 = I Rb and gm1 = c / Rb. The output ibias = 6 x I feeds the
-array's replica, so the units run at 24 x I each, and icas = 1 x I feeds erdix_casbias.
+array's replica, so the units run at 24 x I each, and icas = 3 x I feeds erdix_casbias.
 I is 41 uA at tt, which gives 16.3 mA in the core.
 
 M1 is not a copy of the CS. At L = 0.15 um and the 42 uA that the 0.4 mA budget leaves,
@@ -162,13 +164,15 @@ the branch current through a resistor (Rc on the NMOS side, Rp on the PMOS side)
 no extra current. The PMOS mirror is LVT, because a regular pfet_01v8 needs a Vsg of
 1.1-1.25 V at these currents and would leave M2's cascode in triode at 1.62 V (ss_cold).
 
-The start-up acts by DC, whatever the VDD ramp rate. A weak always-on pull-up Ms1 and a sense
-device Ms2 on t form an inverter. While the loop carries no current, t = u = 0 V, s is high and
+The start-up acts by DC, whatever the VDD ramp rate. A weak pull-up Ms1, on while pd is low,
+and a sense device Ms2 on t form an inverter. While the loop carries no current, t = u = 0 V, s is high and
 Ms3 pulls the PMOS gate line r down, so the PMOS turn on and feed M1, and the loop leaves the
-zero-current state within about 50 ns. Once the loop runs, t is near 0.9 V, Ms2 holds s at a
+zero-current state. Ms3 is weak (0.42/2), so the loop then rises to its operating point from
+below, without overshoot (section 10.3). Once the loop runs, t is near 0.9 V, Ms2 holds s at a
 few mV and Ms3 is off (about 1e-19 A). Only Ms1's 0.3-2 uA remain.
 
-The supply current at tt is 2 x 41 uA (core) + 247 uA (ibias) + 41 uA (icas) + 1 uA = 0.37 mA.
+The supply current at tt is 2 x 41 uA (core) + 247 uA (ibias) + 123 uA (icas) + 10 uA (the
+interlock of section 10.4) + 1 uA = 0.46 mA.
 
 The devices of erdix_cgm are listed below.
 
@@ -183,15 +187,15 @@ The devices of erdix_cgm are listed below.
 | Mc3, Mc4 | pfet_01v8_lvt, 48/0.5 | gate r = q - I Rp, so M3 and M4 both sit at a Vsd of about I Rp plus the Vsg difference, whatever VDD. Short L, they only shield |
 | Rp | res_high_po, 0.35 x 4.5 um (about 5.4 kohm) | I Rp about 0.22 V at tt (0.29 V at ff_hot, where Mc4 then sits at the edge of saturation) |
 | M5, Mc5 | pfet_01v8_lvt, 288/2 and 288/0.5, 48 fingers | ibias, 6 x the unit, 247 uA at tt. Cascoded like M4, so the ratio holds with vbias (0.88-0.93 V) at any VDD |
-| M6 | pfet_01v8_lvt, 48/2 | icas, 1 x the unit (41 uA at tt). Not cascoded, because vcas (1.17-1.37 V) leaves no room for a cascode at 1.62 V. At ss_hot and ff_hot at 1.62 V it sags 8-15 %, which only lowers x_k a little |
-| Ms1 | pfet_01v8, 0.42/8 | weak always-on pull-up, 0.3-2 uA. A regular pfet_01v8 so that it stays weak at ff_hot |
+| M6 | pfet_01v8_lvt, 144/2 | icas, 3 x the unit (123 uA at tt), so that the casbias stack is stiff and vcas settles within tens of ns at wake-up (section 10.3). Not cascoded, because vcas (1.17-1.37 V) leaves no room for a cascode at 1.62 V. At ss_hot and ff_hot at 1.62 V it sags 8-15 %, which only lowers x_k a little |
+| Ms1 | pfet_01v8, 0.42/8 | weak pull-up, 0.3-2 uA, its gate on pd so that it is off in power-down. A regular pfet_01v8 so that it stays weak at ff_hot |
 | Ms2 | nfet_01v8, 1/0.15 | sense device on t (0.9 V in operation, 0 V with no current). Sinks tens of times Ms1's current in operation, so s sits at a few mV |
-| Ms3 | nfet_01v8, 1/0.5 | pulls r to ground while s is high. Strong with s at 1-1.6 V, off in operation |
+| Ms3 | nfet_01v8, 0.42/2 | pulls r to ground while s is high, off in operation. Weak, so the loop approaches its operating point from below; a 1/0.5 injector drove it 18 % above at ff_cold (`doc/failures.md`, entry 5.2) |
 
 ## 4. Cascode bias
 
 erdix_casbias makes vcas from a diode-connected cascode replica Mc over a common-source replica
-Mt in triode, fed by icas (one unit current of erdix_cgm, 41 uA at tt). Then
+Mt in triode, fed by icas (three unit currents of erdix_cgm, 123 uA at tt). Then
 vcas = Vgs(Mc) + Vds(Mt) and x_k = vcas - Vgs(unit cascode). Mt is a short-channel nfet like the
 CS, with its gate on the diode node, so its Vds follows the CS overdrive (mobility, velocity
 saturation and the constant-gm current). x_k then stays 0.22-0.30 V above the CS's Vdsat at
@@ -206,7 +210,7 @@ The resulting x_k is given below for each corner.
 x_k can't also be 0.40 V at ss_cold. A margin that follows the overdrive shrinks where mobility
 is high, and lifting it there would push the hot corners past 0.5 V, into the headroom at
 1.62 V. Rf separates the stack from the decoupled output, and with the 6.7 pF on vcas (1.0 pF
-here, 5.7 pF in the core) it is a 10 MHz low-pass on the noise of the stack and of the icas
+here, 5.7 pF in the core) it is a 20 MHz low-pass on the noise of the stack and of the icas
 mirror. No DC flows into the cascode gates, so vcas equals the diode node, and at RF the MIMs in
 the core hold every cascode gate.
 
@@ -214,10 +218,13 @@ The devices of erdix_casbias are listed below.
 
 | Device | Size | Reason |
 |---|---|---|
-| Mc | nfet_01v8, 0.6/0.15 | cascode replica at the unit cascode's L. It runs at about 2.4 x the unit cascode's current density, which adds a part of the overdrive to x_k |
-| Mt | nfet_01v8, 0.42/0.18 | CS replica in triode (gate at vcas, about 1.3 V). Its Vds (about 0.23 V at tt) with Mc's extra overdrive sets x_k. With L = 1 um the spread of x_k over corners was nearly twice as wide |
-| Rf | res_high_po, 1 x 6 um (about 2.3 kohm) | with the 6.7 pF on vcas a 10 MHz low-pass on the noise of the stack and of the icas mirror. It also makes icas and vcas two nets |
+| Mc | nfet_01v8, 3 x 0.6/0.15 | cascode replica at the unit cascode's L. It runs at about 2.4 x the unit cascode's current density, which adds a part of the overdrive to x_k |
+| Mt | nfet_01v8, 3 x 0.42/0.18 | CS replica in triode (gate at vcas, about 1.3 V). Its Vds (about 0.23 V at tt) with Mc's extra overdrive sets x_k. With L = 1 um the spread of x_k over corners was nearly twice as wide |
+| Rf | res_high_po, 2 x 6 um (about 1.15 kohm) | with the 6.7 pF on vcas a 20 MHz low-pass on the noise of the stack and of the icas mirror. It also makes icas and vcas two nets |
 | Cd | cap_mim_m3_1, 22 x 22 um (about 1.0 pF) | the local end of the Rf low-pass. The RF ground of the cascode gates is the 5.7 pF drawn in the core beside the rows (section 8.3), so that no wire to this block lies in the cascode gates' return path |
+| Mf | nfet_01v8, 12/0.15 | cuts the stack in power-down. About 4 mV across it at icas, a small part of x_k's margin |
+| Mvp | pfet_01v8, 2/0.15 | pulls vcas to vdd in power-down, about 1 kohm against the 6.7 pF on vcas (section 10) |
+| Min, Mip | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | the block's own pd inverter |
 
 ## 5. Termination
 
@@ -322,6 +329,11 @@ all codes, are listed below.
 | k_min | smallest Rollett K = (1 - \|S11\|^2 - \|S22\|^2 + \|D\|^2) / (2 \|S12 S21\|) over 0.1-6 GHz |
 | delta_max | largest \|D\| = \|S11 S22 - S12 S21\| over 0.1-6 GHz |
 | icore_ma | DC current into rfout at code 16, from an operating point |
+| pd_s11_max_db | largest \|S11\| over 1.7-2.1 GHz in power-down, code 16 |
+| pd_s21_db | \|S21\| at 1.9 GHz in power-down, code 16 |
+
+The last two come from one more `.sp` after the operating point, with pd held high, so that the
+modulator's load and the isolation towards the PA are known while Erdix is off.
 
 ### 7.3 Compression
 
@@ -405,6 +417,68 @@ AC short, so gm_ms is the short-circuit transconductance from the rfin pin to th
 1.9 GHz and code 16. It holds the input divider k and the cascode's current transfer as well as
 the units' gm, so its row (at least 85 mS, the plan's N gm) is stricter than the plan's device
 figure.
+
+### 7.6 Power-down
+
+The powerdown bench holds no RF, so that it stays short at every corner and under the faults
+check (design review, finding P3). It runs at code 16 with the top-level blocks written out as
+in the compression bench and three transients on a 1 ns grid, each with VDD ramped in 10 ns.
+pd is driven through 1 kohm with 1 ns edges.
+
+1. pd low through the ramp (on 1.5-2.0 us), pd high at 2.0 us (off 4.0-4.5 us), low at 4.5 us
+   (final 7.5-8.0 us), a 50 ns pulse at 8.0 us, on again 9.5-10.0 us.
+2. pd high through the ramp (off 1.5-2.0 us), all enables low 2.0-2.5 us, pd low at 3.0 us
+   (final 6.0-6.5 us).
+3. pd open (1 Tohm in place of the driver) through the ramp, off 1.5-2.0 us.
+
+Its figures are listed below. The off current is I(vdd) + I(rfout) at the pins' sense sources,
+and the core current is the DC current into rfout, as in the idle bench.
+
+| Figure | Meaning |
+|---|---|
+| ipd_ua | off current, mean over 4.0-4.5 us of the first transient (2 us after pd rises) |
+| wake_ns | pd falling through vdd/2 until the core current enters and stays within 1 % of its final value; the worse of the two releases |
+| icore_wake_ma | the final core current (3 us after release), the lower of the two releases |
+| overshoot_wake | largest core current after release over the final value, the worse release |
+| overshoot_ramp | largest core current during the first ramp over its value at 1.5-2.0 us |
+| pd_vdg_v | largest drain-gate voltage in power-down, the larger of pd_cascode_vdg_v (rfout - vcas) and pd_cs_vdg_v (the eight CS halves of units 0, 7, 8 and 15) |
+| pd_replica_vgd_v | the replica cascode's gate above its drain (vcas - vbias) in power-down |
+| turnoff_ns | pd rising through vdd/2 until the core current stays below 1 % of its on value |
+| pulse_icore_pct | core current after the 50 ns pulse against the final value before it |
+| ramp_pd_ua, ramp_pd_icore_ua | off current after the ramp with pd high; the largest core current during it |
+| en_pd_icore_ua, en_pd_ua | the core current's shift 300-500 ns after the enables fall and after they rise, and the off current then, the worse window |
+| pd_open_ua, pd_open_v | off current and pd after the ramp with pd open |
+
+### 7.7 Wake gain
+
+The wake_gain bench follows a small tone through the wake-up, so that the gain, not only the
+core current, is shown to settle without a burst. Its transient costs about 6 CPU-minutes a
+corner, so the tone runs only to 1.2 us after release (design review, finding P3). It runs at
+code 16 with the top-level blocks written out.
+
+1. `.op` and `.ac` at 1.9 GHz with pd low give the on-state core current and the final gain, in
+   the steps bench's definition 20log10(2 |v(out)| / |v(src)|).
+2. A transient on a T/16 grid: pd high from the start (the operating point is the settled off
+   state), a -30 dBm tone throughout, pd falling at 30 ns, stop 1.2 us later. The tone at the
+   output and at the source is read by a single-bin DFT over a sliding window of one period,
+   from running integrals, so the grid's interpolation loss falls out of the gain. The core
+   current is averaged over the same window.
+3. A transient at the compression drive D (4 dBm less the gain), pd rising at 80 ns, the output
+   read over 24 periods from 120 periods on and over 95 periods from 100 ns after the edge.
+
+Its figures are listed below. At the end of the run the tone gain reads 0.017 dB above the
+`.ac` gain at tt, the grid's error (0.006 dB at T/32).
+
+| Figure | Meaning |
+|---|---|
+| wake_gain_err_db | \|tone gain - final gain\| at the wake time, the last window whose core current lies outside 1 % of the on-state current |
+| wake_gain_rise_db | largest tone gain after release less the final gain, signed |
+| wake_gain_ns | that wake time, from pd crossing vdd/2 |
+| gain_final_db, icore_ma | the final gain from `.ac` and the on-state core current |
+| pd_drive_drop_db | output power at D with pd low less the output 100-150 ns after pd rises |
+
+The run folder keeps `wake_gain_curve` (time after release, core current and tone gain every
+5 ns), from which `doc/plots.py` draws the wake-up plot of the datasheet.
 
 ## 8. Drawn core
 
@@ -709,3 +783,89 @@ When the envelope at an operating point reaches above the sweep's top, the figur
 it is not printed and the bench prints the reason. The bench fails only when aclr1_dbc or
 agreement_db is missing. `python3 -m model.figures SWEEP.csv` gives the same figures from any
 sweep file.
+
+## 10. Power-down and wake-up
+
+### 10.1 States
+
+Pin pd high turns Erdix off, and pd low brings it back within a time that holds at every
+corner. The two states are given below. The drawn array is not redrawn for this: every switch
+sits in erdix_cgm or erdix_casbias, and each of the two blocks inverts pd with its own small
+inverter.
+
+| State | erdix_cgm | vbias | vcas | Units | rfin |
+|---|---|---|---|---|---|
+| on (pd low) | running, start-up armed | replica mirror | erdix_casbias | per en_k | 47 ohm |
+| off (pd high) | held at zero current, start-up cut | pulled to vss | pulled to vdd, stack cut | all off, whatever en_k | 47 ohm |
+
+### 10.2 Off state
+
+In erdix_cgm, Mq pulls the PMOS gate line q to vdd and Mu pulls the NMOS gate line u to vss, so
+every mirror device (M3 to M7) and both NMOS of the core carry no current, and t follows u to
+0 V through Rc. Ms1 has its gate on pd, so it is off. With t at 0 V the sense device Ms2 is off
+as well, so Mss holds s at vss, and the injector Ms3 cannot pull on the held line r. Mvb pulls
+ibias, and with it the replica's gate and vbias, to vss. In erdix_casbias, Mvp pulls vcas to vdd
+and Mf cuts the stack, so no current runs from vdd through Rf and the stack.
+
+vcas goes to vdd, not to vss (design review, finding P2). With vcas at vss and rfout at vdd
+through the choke, every cascode would hold the whole supply across its drain and gate for most
+of the chip's life. With vcas at vdd the cascode holds about 0 V (in the bench's window rfout
+still reads about 0.1 V below vcas, while the board's 1 uF DC block settles), and the CS drain-gate voltage is vcas less a cascode
+threshold, 1.39 V at tt and 1.68 V at ff_hot. The off units stay off because their CS gates are
+at 0 V. The replica's cascode holds vdd from gate to drain (vcas to vbias), the stress of any
+inverter's NMOS with its input high and its output low; it is reported, not judged.
+
+The off current is the leakage of the LVT PMOS mirror and of the inverters: 0.014 uA at tt and
+1.9 uA at ff_hot (run R2).
+
+The pin pd has a weak pull-up Mpu (pfet_01v8, 0.42/8, gate at vss), so that an open pin leaves
+Erdix off. It draws 0.3-2 uA only while pd is driven low.
+
+### 10.3 Wake-up
+
+When pd falls, Mq, Mu and Mvb let go, Ms1 turns on and Mss off. The start-up then acts as from
+the zero-current state of the idle bench's restart: s rises, Ms3 pulls r down, and the loop
+leaves zero current. Ms3 is weak (0.42/2), so the loop current rises to its operating point
+from below, without overshoot. Meanwhile Mf closes the stack, which pulls vcas down from vdd;
+with icas still near zero, vcas falls below its final level, up to 0.5 V below at
+tt_hot_lowres. Once icas flows, vcas comes back from below, and the interlock of section 10.4
+holds vbias at vss until vcas is within about 0.1 V of its level. So the replica's cascode is
+never starved (design review, finding P1), and the units start with vcas almost settled.
+
+Both settlings have to be fast and free of overshoot, because the gain follows x_k, not only
+the core current: at tt a vcas 88 mV high gave 0.2 dB of gain with the current already within
+1 %. icas and the casbias stack run at three unit currents, at one unit's current density, so
+the stack's resistance is a third and, with Rf at 1.15 kohm, vcas settles within tens of ns.
+With a strong injector and a one-unit stack the gain rose 0.90 dB above final at ff_cold
+(`doc/failures.md`, entry 5.2).
+
+The core current enters 1 % of its final value 224-423 ns after pd falls, slowest at ss_hot,
+against 1000 ns allowed, and at that time the tone gain is within 0.03 dB of final at every
+corner (run R2 of the datasheet, powerdown and wake_gain benches).
+
+### 10.4 vcas interlock
+
+After a fast VDD ramp with pd low, and during a wake-up, vcas comes up from below. ibias lifts
+vbias in about 80 ns, while icas takes longer to bring vcas up, so the replica's cascode would
+be starved, vbias would run to the rail, and the units would follow vcas up to twice their
+final current: 1.95 x at tt and 2.43 x at ff_cold after a 10 ns ramp (`doc/failures.md`, entry
+5.1). The interlock holds vbias at vss until vcas is nearly up. M7 feeds a quarter of a unit
+current into a copy of one finger of the casbias stack (Mdc over Mdt), whose gates sit on icas,
+the stack's own node. While vcas is low, the copy sinks less than that quarter, its drain h sits
+high, and Mh holds ibias at vss. The copy sinks the quarter about 0.1 V below vcas's final
+level, h falls to about 0.08 V, and Mh is off. The overshoot after a 10 ns ramp is then at most
+1.0001 x (run R2).
+
+The devices added to erdix_cgm for the power-down mode are listed below.
+
+| Device | Size | Reason |
+|---|---|---|
+| M7 | pfet_01v8_lvt, 12/2 | a quarter of a unit current, about 10 uA, into the copy: it releases about 0.1 V below the stack's own level |
+| Mdc, Mdt | nfet_01v8, 0.6/0.15 and 0.42/0.18 | copy of one finger of the casbias stack Mc over Mt, gates on icas |
+| Mh | nfet_01v8, 2/0.15 | sinks the whole ibias at about 0.1 V while h is high |
+| Mpu | pfet_01v8, 0.42/8 | pd's pull-up, 0.3-2 uA, weak at ff_hot |
+| Min, Mip | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | the block's own pd inverter |
+| Mq | pfet_01v8, 1/0.15 | holds q at vdd: the PMOS mirror off |
+| Mu | nfet_01v8, 1/0.15 | holds u at vss: the NMOS core off |
+| Mss | nfet_01v8, 0.42/0.15 | holds the injector's gate s at vss |
+| Mvb | nfet_01v8, 2/0.15 | pulls ibias and vbias to vss, about 0.5 kohm against the 6.6 pF of vbias and the unit gates |

@@ -300,3 +300,51 @@ array extracted.
   its top edge stays under the rfin line. The array gives 90.58 mS at tt and 86.49 mS at ff_hot,
   and the gain at tt rises from 13.78 dB to 13.94 dB, while S11 at tt moves from -11.21 dB to
   -11.00 dB.
+
+## 5. Power-down and wake-up
+
+Unless an entry says otherwise, its figures come from
+`signoff sim signoff/erdix.toml powerdown --corner CORNER --samples 0` on the extracted array.
+
+### 5.1 Core current overshot 1.95-2.43 x after a 10 ns VDD ramp
+
+- **Failure.** With pd low through a 10 ns VDD ramp, the core current peaked at 1.95 x its
+  settled value at tt, 2.43 x at ff_cold and 1.98 x at ss_cold (the first powerdown deck, on the
+  landed design with the power-down switches only). The wake-up from power-down, with vcas
+  starting from vdd, stayed below 1.02 x.
+- **Cause.** After the ramp, ibias (247 uA into about 6 pF) lifts vbias in about 80 ns, while
+  icas (41 uA into 6.7 pF) takes about 250 ns to bring vcas up. Until vcas is up, the replica's
+  cascode is starved, so ibias drives vbias to the rail, and the units follow vcas up to twice
+  their final current. This is case P1 of the design review in the state the chip had since its
+  first cut; the plan's fix (vcas from vdd) covers the release, not a ramp with pd low.
+- **Fix.** A vcas interlock in erdix_cgm (section 10.4 of `doc/design.md`): a copy of the
+  casbias stack on the same node icas, fed by a quarter of icas, holds vbias at vss through Mh
+  until the stack sinks more than that quarter, which it does about 0.1 V below vcas's final
+  level. The overshoot fell to 1.027 x at tt, 1.024 x at ff_cold, 1.008 x at ss_cold and 1.070 x
+  at ff_hot, for 10 uA more supply current at tt.
+
+### 5.2 Tone gain 0.90 dB above final during the wake-up at ff_cold
+
+- **Failure.** The wake_gain bench's first runs (at commit f929fe3, `signoff sim
+  signoff/erdix.toml wake_gain`, the bench added to a scratch configuration) gave a gain 0.90 dB
+  above final at ff_cold, 40-50 ns after release, with the core current at 1.18 x final (project
+  row: at most 0.5 dB). At tt the gain stood 0.197 dB from final at the wake time (row: at most
+  0.2 dB).
+- **Cause.** Two slow settlings, read from a transient without tone (a scratch deck, not kept).
+  The 1/0.5 injector Ms3 pulled the PMOS gate line below its operating level, and the loop
+  settled back with a time constant of about 40 ns (at ff_cold, 50 ns after release, t stood
+  41 mV and vbias 11 mV above final). vcas came down from vdd through Rf and the stack's own
+  resistance, a time constant of about 80 ns; while it stood high, the replica's cascode, whose
+  drain is vbias, left saturation before the units' cascodes, so the units ran above the mirror
+  ratio. At tt, vcas was still 88 mV high at the wake time.
+- **Attempt 1.** icas and the casbias stack at three unit currents (same current density), Rf
+  halved to 1.15 kohm: vcas settled within about 50 ns at tt, but the loop's overshoot stayed
+  (1.165 x at ff_cold).
+- **Attempt 2.** Ms3 alone weakened to 0.42/2: no overshoot (at most 1.002 x), but vcas, pulled
+  down by the stack before the loop started, fell below its level and was still 21-40 mV low at
+  the wake time (x_k 34 mV low at ff_hot).
+- **Fix.** Both changes together. vcas is within 8.5 mV of final at the wake time at every
+  corner, the interlock of entry 5.1 holds vbias while vcas comes back from below, and the
+  wake_gain bench gives at most 0.029 dB from final at the wake time and at most 0.028 dB above
+  it (commit 1d093dc, same command). The wake time grew from 114-235 ns to 222-422 ns (limit
+  1000 ns), and the supply current by 82 uA (0.15 mW at tt).
