@@ -5,7 +5,7 @@ It runs at 1.9 GHz (1.7-2.1 GHz input band) between the on-chip modulator (50 oh
 an external power amplifier (50 ohm load through an off-chip choke and L-match). Its gain is set
 in 16 equal segments of one single-ended cascode stage, switched by 16 static thermometer
 enable pins. Pin pd high turns it off, down to leakage, and pd low brings it back within
-about 0.25 us at every corner. Supply 1.62-1.98 V, -40 to 110 C.
+about 0.45 us at every corner. Supply 1.62-1.98 V, -40 to 110 C.
 
 ## 1. Block diagram
 

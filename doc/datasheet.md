@@ -274,8 +274,8 @@ after release and after a 10 ns VDD ramp with pd low (run R2, powerdown bench, e
 | tt_hot_lowres | 0.25 | 374 | 24.2 | 1.000 | 1.000 | 10 |
 | Limit | <= 1 at tt, <= 10 | <= 1000 | >= 9.5 | <= 1.2 (project) | <= 1.2 (project) | reported |
 
-The off current is mostly the leakage of the bias mirror's LVT PMOS devices, which rises
-steeply with temperature. The wake time is set by the start-up of the bias loop and by vcas,
+The off current is leakage and rises steeply with temperature; the review of the power-down
+plan found most of it in the bias mirror's LVT PMOS devices (not split by device here). The wake time is set by the start-up of the bias loop and by vcas,
 which the casbias stack first pulls down from vdd and then brings back to its level; a vcas
 interlock in the bias block holds the segments off until vcas is within about 0.1 V of its
 level, so the core current rises to its final value from below.

@@ -815,8 +815,8 @@ threshold, 1.39 V at tt and 1.68 V at ff_hot. The off units stay off because the
 at 0 V. The replica's cascode holds vdd from gate to drain (vcas to vbias), the stress of any
 inverter's NMOS with its input high and its output low; it is reported, not judged.
 
-The off current is the leakage of the LVT PMOS mirror and of the inverters: 0.014 uA at tt and
-1.9 uA at ff_hot (run R2).
+The off current is leakage: 0.014 uA at tt and 1.9 uA at ff_hot (run R2). The review of the
+power-down plan found most of it in the LVT PMOS mirror; it was not split by device here.
 
 The pin pd has a weak pull-up Mpu (pfet_01v8, 0.42/8, gate at vss), so that an open pin leaves
 Erdix off. It draws 0.3-2 uA only while pd is driven low.
