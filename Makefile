@@ -4,7 +4,9 @@
 SHELL    := /bin/bash
 CONFIG   := signoff/erdix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := steps sparam compression idle powerdown wake_gain model
+BENCHES  := steps sparam compression idle powerdown wake_gain model \
+            steps_900 sparam_900 compression_900 model_900
+JOBS     ?= $(shell nproc)
 KIT       = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -33,12 +35,11 @@ layout: check-kit
 # ------------------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------------------
+# Both bands, JOBS benches side by side, one ngspice thread each.
 sim: layout
-	@for b in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$b --corner tt --samples 0 --out build/sim/$$b || exit 1; \
-	done
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/sim -j $(JOBS)
 	@echo; echo "Results at tt (array extracted, other blocks schematic):"
-	@for b in $(BENCHES); do cat build/sim/$$b/spec/table.md; echo; done
+	@cat build/sim/spec/table.md
 
 # ------------------------------------------------------------------------------------------
 # Model tests
@@ -77,8 +78,8 @@ test: pytest layout
 # then fails with signoff's own exit status.
 crossings: layout
 	@set -o pipefail; \
-	  signoff sim crossings/erdix.toml steps sparam compression idle powerdown --samples 0 \
-	    --out build/crossings -j 3; status=$$?; \
+	  signoff sim crossings/erdix.toml steps sparam compression idle powerdown steps_900 \
+	    sparam_900 --samples 0 --out build/crossings -j 3; status=$$?; \
 	  python3 crossings/table.py | tee build/crossings/crossings.md || exit 1; \
 	  exit $$status
 

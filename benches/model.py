@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # model.py  Erdix model bench: transistor sweeps, then the model
 # ------------------------------------------------------------------------------------------
+import argparse
 import functools
 import math
 import os
@@ -22,8 +23,16 @@ from model.sweep import (CODES, HEADER, HOLDOUT_LEVEL, LOWEST_TOP, OP1DB_CODE,  
 # ------------------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------------------
-F0             = 1.9e9
+# Each band: its frequency, its board and the codes swept. The decks take the frequency from
+# the board, and measure() fails a grid that is not T/32 of this one.
+BANDS = {
+    "1900": (1.9e9, "benches/fixture/pa_load.spice",     CODES),
+    "900":  (0.9e9, "benches/fixture/pa_load_900.spice", (16,)),
+}
+F0             = 1.9e9                       # set by the band
 PERIOD         = 1 / F0
+BOARD          = BANDS["1900"][1]
+SWEPT          = CODES
 GRID           = 32                          # points a period
 
 # coarse pass, in dB relative to D; the sweep's own levels are the reader's grid
@@ -61,7 +70,7 @@ def circuit_lines():
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice/erdix.spice'}",
-        f".include {ROOT / 'benches/fixture/pa_load.spice'}",
+        f".include {ROOT / BOARD}",
         f".include {ROOT / 'benches/fixture/enables.spice'}",
         f".include {ROOT / 'benches/fixture/pd.spice'}",
     ]
@@ -218,7 +227,18 @@ def knee_level(points, gain):
 # ------------------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------------------
-def main():
+def choose_band(argv):
+    global F0, PERIOD, BOARD, SWEPT
+    parser = argparse.ArgumentParser(prog="python3 benches/model.py",
+                                     description="Erdix model bench at one band.")
+    parser.add_argument("--band", choices=BANDS, default="1900",
+                        help="board and frequency in MHz (default: 1900)")
+    F0, BOARD, SWEPT = BANDS[parser.parse_args(argv).band]
+    PERIOD = 1 / F0
+
+
+def main(argv=None):
+    choose_band(argv)
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     small = small_signal(run)
@@ -227,7 +247,7 @@ def main():
 
     # coarse pass, then the sweep of each code
     tops = {}
-    for code in CODES:
+    for code in SWEPT:
         gain = small[(code, "gain_db")]
         drive = drive_dbm(gain)
         coarse = sweep(run, f"coarse{code}", code, drive, COARSE_LEVELS,
@@ -269,14 +289,19 @@ def main():
     print(f"noise_dbm_hz = {small[(16, 'noise_dbm_hz')]:.3f}")
     print(f"noise_term_pct = {small[(16, 'noise_term_pct')]:.2f}")
     print(f"sweep_top_db = {tops[16]}")
-    print(f"sweep_top_8cells_db = {tops[8]}")
+    if 8 in tops:
+        print(f"sweep_top_8cells_db = {tops[8]}")
+    else:
+        print(f"model: sweep_top_8cells_db not printed: code 8 is not swept at "
+              f"{F0 / 1e9:g} GHz")
     print(f"settle_drift_db = {max(drifts):.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"sweep_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     sys.stdout.flush()
 
     # model
-    model = subprocess.run([sys.executable, "-m", "model.figures", str(run / "sweep.csv")],
+    model = subprocess.run([sys.executable, "-m", "model.figures", str(run / "sweep.csv"),
+                            "--codes", *map(str, SWEPT)],
                            cwd=ROOT, capture_output=True, text=True)
     print(model.stdout, end="")
     print(model.stderr, end="", file=sys.stderr)
@@ -290,7 +315,10 @@ def main():
 
     # off gate at the top of the code-8 envelope, from the first level at or above it
     found = re.search(r"^aclr1_peak_8cells_dbm = (\S+)$", model.stdout, re.M)
-    if found:
+    if 8 not in SWEPT:
+        print(f"model: offgate_peak_8cells_v not printed: code 8 is not swept at "
+              f"{F0 / 1e9:g} GHz")
+    elif found:
         peak = float(found.group(1))
         above = [point for code, kind, point in rows
                  if code == 8 and kind == "sweep" and point["pin_dbm"] >= peak - 0.01]

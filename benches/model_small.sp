@@ -53,9 +53,9 @@ let pass = 0
 while pass < 2
   op
   let const.icore = 1000*i(v.xfix.vsrf)
-  ac lin 1 1.9e9 1.9e9
+  ac lin 1 $&fband $&fband
   let const.gain = db(2*mag(v(out)))
-  noise v(out) vs lin 1 1.9e9 1.9e9 1
+  noise v(out) vs lin 1 $&fband $&fband 1
   let const.onoise = onoise_spectrum
   let const.onterm = onoise_r.xdut.xterm.xr1.rsky130_fd_pr__res_generic_po
   let const.onsource = onoise_rs

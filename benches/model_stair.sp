@@ -10,8 +10,8 @@
 * ------------------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------------------
-* The 1.9 GHz source follows the envelope v(amp) behind its 50 ohm.
-Bs      src   0     v = v(amp)*sin(2*pi*1.9e9*time)
+* The source at the board's band follows the envelope v(amp) behind its 50 ohm.
+Bs      src   0     v = v(amp)*sin(2*pi*{fband}*time)
 Rs      src   rfin  50
 Rl      out   0     50
 Vsup    vsup  0     {vdd}
@@ -38,7 +38,7 @@ while k < code
 end
 
 * transient on a grid of T/32
-let dt = 1/1.9e9/32
+let dt = 1/fband/32
 tran $&dt $&tstop 0 $&dt
 set tplot = $curplot
 let const.tend = time[length(time)-1]

@@ -32,6 +32,7 @@ MODEL_CODES    = (16, 8)
 SPECTRUM_CODE  = 16
 REFERENCE      = "tt"
 BAND_GHZ       = (1.7, 2.1)
+BAND_900_GHZ   = (0.8, 1.0)
 S11_LIMIT_DB   = -8.0
 K_LIMIT        = 1.0
 WAKE_CORNERS   = ("tt", "ss_cold")
@@ -139,7 +140,7 @@ def netlist_note(path):
 
 
 def read_steps(path):
-    """Gain in dB at 1.9 GHz of codes 1..16, from the steps bench's run.log."""
+    """Gain in dB of codes 1..16, from a steps bench's run.log."""
     log = path / "run.log"
     gains = {}
     for line in read_text(log).splitlines():
@@ -177,15 +178,14 @@ def read_columns(data, names):
     return {name: table[:, header.index(name)] for name in names}
 
 
-def read_sparam(path, code):
+def read_sparam(path, code, band=BAND_GHZ):
     """Columns frequency, s11db, kr and dd of one code's wrdata file, by header name."""
     data = path / f"sparam_code{code}"
     columns = read_columns(data, SPARAM_COLUMNS)
 
     frequency = columns["frequency"] / 1e9
-    if len(frequency) < 2 or frequency[0] > BAND_GHZ[0] or frequency[-1] < BAND_GHZ[1]:
-        raise PlotError(f"{data}: the frequencies do not cover "
-                        f"{BAND_GHZ[0]}-{BAND_GHZ[1]} GHz")
+    if len(frequency) < 2 or frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise PlotError(f"{data}: the frequencies do not cover {band[0]}-{band[1]} GHz")
     columns["frequency"] = frequency
     return columns
 
@@ -315,7 +315,7 @@ def plot_gain_codes(gains, corners, source, run, out):
     axes.set_xticks(codes)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7.5, loc="lower right")
-    save(figure, run, source, out / "gain_codes.png")
+    save(figure, run, f"1.9 GHz board, {source}", out / "gain_codes.png")
 
 
 # ------------------------------------------------------------------------------------------
@@ -351,7 +351,57 @@ def plot_sparam(data, source, run, out):
     span = data[SPARAM_CODES[0]]["frequency"]
     bottom.set_xlim(span[0], span[-1])
     bottom.legend(fontsize=7.5, loc="upper right")
-    save(figure, run, f"tt, {source}", out / "sparam.png")
+    save(figure, run, f"tt, 1.9 GHz board, {source}", out / "sparam.png")
+
+
+# ------------------------------------------------------------------------------------------
+# 900 MHz board: gain per code, S11 and K
+# ------------------------------------------------------------------------------------------
+def plot_band_900(gains, corners, data, sources, run, out):
+    figure, (first, top, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.6),
+                                                height_ratios=(1.1, 1, 1))
+    codes = np.array(CODES)
+    for index, corner in enumerate(corners):
+        first.plot(codes, gains[corner], marker="o", markersize=3,
+                   linewidth=1.6 if corner == REFERENCE else 1.0,
+                   color=COLOURS[index % len(COLOURS)], label=corner)
+    ideal = gains[REFERENCE][-1] + 20 * np.log10(codes / 16)
+    first.plot(codes, ideal, "k--", linewidth=0.9, label="20log10(N/16), tt code 16")
+    first.set_xlabel("Code N (segments on)")
+    first.set_ylabel("Power gain at 0.9 GHz (dB)")
+    first.set_xticks(codes)
+    first.grid(True, linewidth=0.4)
+    first.legend(fontsize=7, loc="lower right", ncol=2)
+
+    for axes in (top, bottom):
+        axes.axvspan(*BAND_900_GHZ, color="tab:green", alpha=0.12, linewidth=0)
+        axes.grid(True, linewidth=0.4)
+    for code in SPARAM_CODES:
+        columns = data[code]
+        colour = CODE_COLOURS[code]
+        top.plot(columns["frequency"], columns["s11db"], color=colour, linewidth=1.1,
+                 label=f"code {code}")
+        bottom.plot(columns["frequency"], columns["kr"], color=colour, linewidth=1.1,
+                    label=f"code {code}")
+    top.hlines(S11_LIMIT_DB, *BAND_900_GHZ, colors=LIMIT_COLOUR, linewidth=1.6,
+               label=f"limit {S11_LIMIT_DB:g} dB, {BAND_900_GHZ[0]}-{BAND_900_GHZ[1]} GHz")
+    top.set_ylabel("S11, tt (dB)")
+    top.legend(fontsize=7, loc="lower right")
+
+    # K spans five decades. The axis is symmetric-log, so a K below zero still shows.
+    bottom.axhline(K_LIMIT, color=LIMIT_COLOUR, linewidth=1.2, label="K = 1")
+    bottom.set_yscale("symlog", linthresh=1.0, linscale=0.5)
+    lowest = min(float(np.min(data[code]["kr"])) for code in SPARAM_CODES)
+    highest = max(float(np.max(data[code]["kr"])) for code in SPARAM_CODES)
+    bottom.set_ylim(min(0.0, 2 * lowest), 2 * highest)
+    bottom.set_ylabel("Rollett K, tt")
+    bottom.set_xlabel("Frequency (GHz)")
+    span = data[SPARAM_CODES[0]]["frequency"]
+    for axes in (top, bottom):
+        axes.set_xlim(span[0], span[-1])
+    bottom.legend(fontsize=7, loc="upper right")
+    source = sources[0] if len(set(sources)) == 1 else "; ".join(sources)
+    save(figure, run, f"900 MHz board, {source}", out / "band_900.png")
 
 
 # ------------------------------------------------------------------------------------------
@@ -507,6 +557,14 @@ def main():
         sparam = {code: read_sparam(sparam_path, code) for code in SPARAM_CODES}
         sparam_source = netlist_note(sparam_path)
 
+        gains_900 = {corner: read_steps(bench_folder(folder, "steps_900", corner))
+                     for corner in corners}
+        sparam_900_path = bench_folder(folder, "sparam_900", REFERENCE)
+        sparam_900 = {code: read_sparam(sparam_900_path, code, BAND_900_GHZ)
+                      for code in SPARAM_CODES}
+        sources_900 = [netlist_note(bench_folder(folder, "steps_900", REFERENCE)),
+                       netlist_note(sparam_900_path)]
+
         model_path = bench_folder(folder, "model", REFERENCE)
         sweep, models, op1db = read_model(model_path)
         model_source = netlist_note(model_path)
@@ -525,6 +583,7 @@ def main():
 
     plot_gain_codes(gains, corners, steps_source, run, out)
     plot_sparam(sparam, sparam_source, run, out)
+    plot_band_900(gains_900, corners, sparam_900, sources_900, run, out)
     plot_am_am_pm(sweep, models, op1db, model_source, run, out)
     plot_spectrum(spectra, op1db[SPECTRUM_CODE], sweep.corner, model_source, run, out)
     plot_wake_up(wake, corners, wake_source, run, out)

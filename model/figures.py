@@ -9,7 +9,7 @@ import numpy as np
 from model.measure import evm_pct, signal_aclr_dbc, signal_evm_pct
 from model.pa import ModelRangeError, PaModel, dbm_to_watt, watt_to_dbm
 from model.signal import SEED, demodulate, papr_db, uplink_signal
-from model.sweep import OP1DB_CODE, SweepError, drive_dbm, read_sweep
+from model.sweep import CODES, OP1DB_CODE, SweepError, drive_dbm, read_sweep
 
 ACLR_BACKOFF_DB = 6.0
 EVM_BACKOFF_DB  = 3.0
@@ -36,6 +36,8 @@ def parse_arguments(argv):
         description="Prints the Erdix model figures (ACLR1, EVM, agreement) from a sweep file.")
     parser.add_argument("sweep", help="sweep CSV written by the model bench")
     parser.add_argument("--seed", type=int, default=SEED, help="seed of the data and the noise")
+    parser.add_argument("--codes", type=int, nargs="+", default=list(CODES), choices=CODES,
+                        help="codes that the sweep holds, in its order (default: 16 8)")
     return parser.parse_args(argv)
 
 
@@ -46,7 +48,7 @@ def compute(sweep, seed=SEED):
     """Figures and reasons for those left out, as two dicts keyed by figure name."""
     figures, reasons = {}, {}
 
-    # Models of both codes
+    # Models of the swept codes
     models = {}
     for code, code_sweep in sweep.codes.items():
         try:
@@ -65,6 +67,12 @@ def compute(sweep, seed=SEED):
     # Fit quality
     figures["fit_residual_db"] = max(model.residual_db for model in models.values())
     figures["fit_residual_deg"] = max(model.residual_deg for model in models.values())
+
+    # Codes left out of the sweep
+    for code in set(CODES) - set(models):
+        for name in (f"op1db{SUFFIX[code]}_dbm", f"aclr1{SUFFIX[code]}_dbc",
+                     f"aclr1_peak{SUFFIX[code]}_dbm"):
+            reasons[name] = f"code {code} is not in this sweep"
 
     # Compression points from every sweep level
     op1db = {}
@@ -137,7 +145,7 @@ def compute(sweep, seed=SEED):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        sweep = read_sweep(arguments.sweep)
+        sweep = read_sweep(arguments.sweep, tuple(arguments.codes))
         figures, reasons = compute(sweep, arguments.seed)
     except SweepError as error:
         print(f"model: {error}", file=sys.stderr)

@@ -107,7 +107,7 @@ def parse_number(text, name, where):
     return value
 
 
-def parse_row(fields, where, line):
+def parse_row(fields, where, line, codes):
     corner, code_text, point = fields[0], fields[1], fields[2]
     if not corner.strip():
         raise SweepError(f"{where}: the corner is empty (garbled)")
@@ -115,7 +115,7 @@ def parse_row(fields, where, line):
         code = int(code_text)
     except ValueError:
         raise SweepError(f"{where}: code {code_text!r} is not an integer (garbled)") from None
-    if code not in CODES:
+    if code not in codes:
         raise SweepError(f"{where}: unknown code {code} (garbled)")
     if point not in POINTS:
         raise SweepError(f"{where}: unknown point {point!r} (garbled)")
@@ -155,7 +155,7 @@ def read_lines(path):
     return text[:-1].split("\n")
 
 
-def read_rows(path):
+def read_rows(path, codes):
     lines = read_lines(path)
     numbered = [(number, line) for number, line in enumerate(lines, start=1)
                 if not line.startswith("#")]
@@ -171,7 +171,7 @@ def read_rows(path):
         fields = line.split(",")
         if len(fields) != 9:
             raise SweepError(f"{where}: {len(fields)} fields, not 9 (truncated)")
-        rows.append(parse_row(fields, where, number))
+        rows.append(parse_row(fields, where, number, codes))
     if not rows:
         raise SweepError(f"{path}: header only, no rows (truncated)")
     return rows
@@ -212,7 +212,7 @@ def check_code_rows(path, code, rows):
         raise SweepError(f"{where}: level {listed} dB is not on the sweep grid (garbled)")
 
 
-def split_codes(path, rows):
+def split_codes(path, rows, codes):
     sweep_rows = [row for row in rows if row.point != "holdout"]
     order = []
     for row in sweep_rows:
@@ -221,12 +221,12 @@ def split_codes(path, rows):
                 raise SweepError(f"{path} line {row.line}: the rows of code {row.code} are "
                                  f"not in one block (garbled)")
             order.append(row.code)
-    for code in CODES:
+    for code in codes:
         if code not in order:
             raise SweepError(f"{path}: no sweep rows of code {code} (truncated)")
-    if order != list(CODES):
-        raise SweepError(f"{path}: code blocks come in the order {order}, not {list(CODES)}")
-    return {code: [row for row in sweep_rows if row.code == code] for code in CODES}
+    if order != list(codes):
+        raise SweepError(f"{path}: code blocks come in the order {order}, not {list(codes)}")
+    return {code: [row for row in sweep_rows if row.code == code] for code in codes}
 
 
 def holdout_of(row):
@@ -281,14 +281,17 @@ def pick_op1db(path, blocks):
     return marked[0]
 
 
-def read_sweep(path):
-    """Sweep read from the CSV at path, or SweepError with the reason."""
-    rows = read_rows(path)
+def read_sweep(path, codes=CODES):
+    """Sweep of the given codes read from the CSV at path, or SweepError with the reason."""
+    if OP1DB_CODE not in codes or HOLDOUT_CODE not in codes:
+        raise SweepError(f"{path}: the codes {list(codes)} leave out code {OP1DB_CODE}, "
+                         f"which holds the held-out points")
+    rows = read_rows(path, codes)
     corners = sorted({row.corner for row in rows})
     if len(corners) != 1:
         raise SweepError(f"{path}: rows of several corners {corners} (garbled)")
 
-    blocks = split_codes(path, rows)
+    blocks = split_codes(path, rows, codes)
     held = pick_holdout(path, rows)
 
     codes = {}

@@ -84,6 +84,37 @@ def test_grid_leaves_out_the_holdout():
 
 
 # ------------------------------------------------------------------------------------------
+# Code 16 alone (900 MHz band)
+# ------------------------------------------------------------------------------------------
+def test_code16_alone_reads_with_its_codes(cases, good):
+    sweep = read_sweep(cases / "sweep_no_code8.csv", codes=(16,))
+    assert sorted(sweep.codes) == [16]
+    np.testing.assert_array_equal(sweep.codes[16].pout_dbm, good.codes[16].pout_dbm)
+    assert sweep.holdout == good.holdout
+    assert sweep.op1db_holdout == good.op1db_holdout
+
+
+def test_code8_rows_rejected_when_code16_alone(cases):
+    with pytest.raises(SweepError, match="unknown code 8"):
+        read_sweep(cases / "sweep_good.csv", codes=(16,))
+
+
+def test_codes_without_16_rejected(cases):
+    with pytest.raises(SweepError, match="leave out code 16"):
+        read_sweep(cases / "sweep_good.csv", codes=(8,))
+
+
+def test_command_line_code16_alone(cases):
+    result = subprocess.run([sys.executable, "-m", "model.figures",
+                             str(cases / "sweep_no_code8.csv"), "--codes", "16"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^aclr1_dbc = -?\d", result.stdout, re.M)
+    assert re.search(r"^agreement_db = \d", result.stdout, re.M)
+    assert "model: aclr1_8cells_dbc not printed: code 8 is not in this sweep" in result.stdout
+
+
+# ------------------------------------------------------------------------------------------
 # Rejected files
 # ------------------------------------------------------------------------------------------
 @pytest.mark.parametrize("name, reason", REJECTED)
