@@ -18,8 +18,11 @@ marked R1 come from ``signoff run signoff/erdix.toml --only spec`` of 2026-12-21
 built, and its cases (P1-P4) end the table. Results marked R2 come from ``signoff run
 signoff/erdix.toml --only spec`` of 2026-12-21 at commit 1d093dc, S5 from ``signoff run
 signoff/erdix_array.toml`` of the same commit, and X6 from ``make crossings`` of the same
-commit. The table lists each case in the order of the reviews, with two rows for the drawn core
-and the crossings before the fourth review's.
+commit. The plan of the second band near 900 MHz was reviewed before it was built, and its
+case (B1) with the review's corrected budgets closes the table. Results marked R3 come from
+``signoff run signoff/erdix.toml --only spec`` of 2026-12-21 at commit b11a34c, and X8 from
+``make crossings`` of the same commit. The table lists each case in the order of the reviews,
+with two rows for the drawn core and the crossings before the fourth review's.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +159,9 @@ and the crossings before the fourth review's.
        -32.3 dBc at tt, ss_cold, ss_hot and ff_cold (limit -33 dBc) in its run of F2,
        ``signoff run signoff/erdix.toml --only faults`` of 2026-12-20, stopped once that run
        had ended. Six slips in erdix_casbias were not caught and are recorded in
-       ``doc/failures.md``, section 3.3.
+       ``doc/failures.md``, section 3.3. With the second band the faults check judges
+       mirror_slip on aclr1_900, the model bench at 0.9 GHz (-30.7 dBc at tt, -29.5 dBc at
+       ss_hot in one-off runs of the patched copy, limit -33 dBc).
    * - T3. Crossings in signoff/. CI runs every configuration there whole, so 18 crossing
        corners beside the 6 of the sign-off exceed 400 core-minutes and end in SIGNOFF FAIL by
        design.
@@ -313,3 +318,27 @@ and the crossings before the fourth review's.
      - EVM stays against the undistorted shaped signal; its own distance from the ideal
        points is printed as signal_evm_pct and stated in the datasheet (finding M2).
      - Model bench (R2): signal_evm_pct 5.43 % at every corner, EVM 2.46-3.02 %.
+   * - B1. Two Erdix on one modulator output fail their rows. In the plan's dual-band radio the
+       idle die is in power-down, which keeps its 47 ohm termination, so on a shared input the
+       review measured the active die's gain and S11 at 8.69 dB and -7.58 dB (0.9 GHz die,
+       ff_hot) and 9.94 dB and -5.90 dB (1.9 GHz die, ff_cold); with the idle termination
+       removed, its input capacitance still left S11 at -7.64 dB (ss_hot).
+     - Serious
+     - The two inputs are never joined: each die has its own 50 ohm modulator output, or sits
+       behind a switch that isolates it when off. The datasheet's application note (section
+       6.6) states this with the review's figures, and the one-die alternative (cascode
+       steering) with its real saving and cost. Every row of each band is run on the die alone,
+       as the radio connects it. The shared-input case itself was not rerun here.
+     - Datasheet section 6.6. 900 MHz rows (R3): the ten locked rows met at every corner on
+       the extracted array, gain 12.81 dB worst (ff_hot), S11 -14.24 dB worst (ff_cold);
+       crossings (X8): the 900 MHz steps and sparam benches at all 18 crossings.
+   * - Budgets of the 900 MHz review (not faults). A second set of mismatch runs at 0.9 GHz
+       would cost 30-40 CPU-minutes; the model at 0.9 GHz fits only with code 16 alone; a
+       100 ohm choke drops 80 mV at 16 mA.
+     - Minor
+     - The step rows' mismatch samples stay at 1.9 GHz; model_900 sweeps code 16 alone; the
+       900 MHz choke keeps the 1.9 GHz choke's 71.6 ohm (57 mV at 16 mA). The 900 MHz benches
+       cost about 27 CPU-minutes against the plan's 25, and the faults check judges
+       mirror_slip on aclr1_900, which saves about as much (``doc/design.md``, section 11.4).
+     - R3: model_900 about 1.9 CPU-minutes a corner; CI's wall and CPU time are given in the
+       issue's closing note.

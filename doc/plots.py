@@ -300,9 +300,8 @@ def decibel_milliwatt(psd):
 # ------------------------------------------------------------------------------------------
 # Gain against code
 # ------------------------------------------------------------------------------------------
-def plot_gain_codes(gains, corners, source, run, out):
+def draw_gain_codes(axes, gains, corners, frequency, legend_size):
     codes = np.array(CODES)
-    figure, axes = plt.subplots(figsize=SIZE)
     for index, corner in enumerate(corners):
         axes.plot(codes, gains[corner], marker="o", markersize=3,
                   linewidth=1.6 if corner == REFERENCE else 1.0,
@@ -311,20 +310,24 @@ def plot_gain_codes(gains, corners, source, run, out):
     axes.plot(codes, ideal, "k--", linewidth=0.9, label="20log10(N/16), tt code 16")
 
     axes.set_xlabel("Code N (segments on)")
-    axes.set_ylabel("Power gain at 1.9 GHz (dB)")
+    axes.set_ylabel(f"Power gain at {frequency} (dB)")
     axes.set_xticks(codes)
     axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=7.5, loc="lower right")
+    axes.legend(fontsize=legend_size, loc="lower right", ncol=1 if legend_size > 7 else 2)
+
+
+def plot_gain_codes(gains, corners, source, run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    draw_gain_codes(axes, gains, corners, "1.9 GHz", 7.5)
     save(figure, run, f"1.9 GHz board, {source}", out / "gain_codes.png")
 
 
 # ------------------------------------------------------------------------------------------
 # S11 and Rollett K
 # ------------------------------------------------------------------------------------------
-def plot_sparam(data, source, run, out):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+def draw_sparam(top, bottom, data, band, legend_size):
     for axes in (top, bottom):
-        axes.axvspan(*BAND_GHZ, color="tab:green", alpha=0.12, linewidth=0)
+        axes.axvspan(*band, color="tab:green", alpha=0.12, linewidth=0)
         axes.grid(True, linewidth=0.4)
 
     for code in SPARAM_CODES:
@@ -335,10 +338,10 @@ def plot_sparam(data, source, run, out):
         bottom.plot(columns["frequency"], columns["kr"], color=colour, linewidth=1.1,
                     label=f"code {code}")
 
-    top.hlines(S11_LIMIT_DB, *BAND_GHZ, colors=LIMIT_COLOUR, linewidth=1.6,
-               label=f"limit {S11_LIMIT_DB:g} dB, {BAND_GHZ[0]}-{BAND_GHZ[1]} GHz")
+    top.hlines(S11_LIMIT_DB, *band, colors=LIMIT_COLOUR, linewidth=1.6,
+               label=f"limit {S11_LIMIT_DB:g} dB, {band[0]}-{band[1]} GHz")
     top.set_ylabel("S11 (dB)")
-    top.legend(fontsize=7.5, loc="lower right")
+    top.legend(fontsize=legend_size, loc="lower right")
 
     # K spans five decades. The axis is symmetric-log, so a K below zero still shows.
     bottom.axhline(K_LIMIT, color=LIMIT_COLOUR, linewidth=1.2, label="K = 1")
@@ -349,8 +352,14 @@ def plot_sparam(data, source, run, out):
     bottom.set_ylabel("Rollett K")
     bottom.set_xlabel("Frequency (GHz)")
     span = data[SPARAM_CODES[0]]["frequency"]
-    bottom.set_xlim(span[0], span[-1])
-    bottom.legend(fontsize=7.5, loc="upper right")
+    for axes in (top, bottom):
+        axes.set_xlim(span[0], span[-1])
+    bottom.legend(fontsize=legend_size, loc="upper right")
+
+
+def plot_sparam(data, source, run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    draw_sparam(top, bottom, data, BAND_GHZ, 7.5)
     save(figure, run, f"tt, 1.9 GHz board, {source}", out / "sparam.png")
 
 
@@ -360,46 +369,10 @@ def plot_sparam(data, source, run, out):
 def plot_band_900(gains, corners, data, sources, run, out):
     figure, (first, top, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.6),
                                                 height_ratios=(1.1, 1, 1))
-    codes = np.array(CODES)
-    for index, corner in enumerate(corners):
-        first.plot(codes, gains[corner], marker="o", markersize=3,
-                   linewidth=1.6 if corner == REFERENCE else 1.0,
-                   color=COLOURS[index % len(COLOURS)], label=corner)
-    ideal = gains[REFERENCE][-1] + 20 * np.log10(codes / 16)
-    first.plot(codes, ideal, "k--", linewidth=0.9, label="20log10(N/16), tt code 16")
-    first.set_xlabel("Code N (segments on)")
-    first.set_ylabel("Power gain at 0.9 GHz (dB)")
-    first.set_xticks(codes)
-    first.grid(True, linewidth=0.4)
-    first.legend(fontsize=7, loc="lower right", ncol=2)
-
-    for axes in (top, bottom):
-        axes.axvspan(*BAND_900_GHZ, color="tab:green", alpha=0.12, linewidth=0)
-        axes.grid(True, linewidth=0.4)
-    for code in SPARAM_CODES:
-        columns = data[code]
-        colour = CODE_COLOURS[code]
-        top.plot(columns["frequency"], columns["s11db"], color=colour, linewidth=1.1,
-                 label=f"code {code}")
-        bottom.plot(columns["frequency"], columns["kr"], color=colour, linewidth=1.1,
-                    label=f"code {code}")
-    top.hlines(S11_LIMIT_DB, *BAND_900_GHZ, colors=LIMIT_COLOUR, linewidth=1.6,
-               label=f"limit {S11_LIMIT_DB:g} dB, {BAND_900_GHZ[0]}-{BAND_900_GHZ[1]} GHz")
+    draw_gain_codes(first, gains, corners, "0.9 GHz", 7)
+    draw_sparam(top, bottom, data, BAND_900_GHZ, 7)
     top.set_ylabel("S11, tt (dB)")
-    top.legend(fontsize=7, loc="lower right")
-
-    # K spans five decades. The axis is symmetric-log, so a K below zero still shows.
-    bottom.axhline(K_LIMIT, color=LIMIT_COLOUR, linewidth=1.2, label="K = 1")
-    bottom.set_yscale("symlog", linthresh=1.0, linscale=0.5)
-    lowest = min(float(np.min(data[code]["kr"])) for code in SPARAM_CODES)
-    highest = max(float(np.max(data[code]["kr"])) for code in SPARAM_CODES)
-    bottom.set_ylim(min(0.0, 2 * lowest), 2 * highest)
     bottom.set_ylabel("Rollett K, tt")
-    bottom.set_xlabel("Frequency (GHz)")
-    span = data[SPARAM_CODES[0]]["frequency"]
-    for axes in (top, bottom):
-        axes.set_xlim(span[0], span[-1])
-    bottom.legend(fontsize=7, loc="upper right")
     source = sources[0] if len(set(sources)) == 1 else "; ".join(sources)
     save(figure, run, f"900 MHz board, {source}", out / "band_900.png")
 

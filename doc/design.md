@@ -241,8 +241,9 @@ The bar's size is given below.
 
 ## 6. Output fixture
 
-Every bench places the IP in one shared board circuit (`benches/fixture/pa_load.spice`), which
-is not part of the IP. A choke Lch feeds rfout from the supply, a shunt Cp sits at rfout, and an
+Every bench of the 1.9 GHz band places the IP in one shared board circuit
+(`benches/fixture/pa_load.spice`), which is not part of the IP; the 900 MHz board of section 11
+has the same parts with other values. A choke Lch feeds rfout from the supply, a shunt Cp sits at rfout, and an
 ideal DC block Cblk and a series Lm lead to the 50 ohm load, which belongs to the bench (a
 resistor, or the second port of `.sp`). Each inductor has a series R = 2 pi 1.9 GHz L / 20 at
 every frequency, which gives Q = 20 at 1.9 GHz with the DC drop included. The values make
@@ -270,7 +271,10 @@ pin, behind Vsrf.
 ## 7. Testbenches and their figures
 
 The benches are plain ngspice decks, one ngspice thread a run, each with the IP in the fixture
-of section 6. Each reports the DC current into rfout (icore_ma) beside its own figures, because
+of section 6. The steps, sparam and compression decks are three lines each: a board fixture,
+which sets the band's frequency and input band (fband, flo, fhi), and the shared analysis in
+`benches/analysis/`, so the 1.9 GHz decks and the 900 MHz decks of section 11 run the same
+analysis. Each reports the DC current into rfout (icore_ma) beside its own figures, because
 a zero-current bias passes the S-parameter rows (design review, finding R4). After every bench
 that solves an operating point, `benches/oplog.py` reads the run's log in `$SIGNOFF_DIR` and
 fails the run when the log is missing or says "Transient op finished", since ngspice turns a
@@ -347,8 +351,9 @@ compression drive, and the cascode's stress at that drive and at full swing, in 
 3. A transient drives a 1.9 GHz sine from the 50 ohm source at the available power
    D = 4 - G dBm (available power Vs_amp^2 / (8 x 50), with Vs_amp the open-circuit
    amplitude). The amplitude that was set is read back from the source. The run settles for
-   120 periods (63 ns, for the bias and Cc time constants), and the fundamental is then taken
-   over the next 24 whole periods (12.6 ns) on a uniform grid of T/64 by a DFT at 1.9 GHz.
+   63 ns (120 periods at 1.9 GHz, 57 at 0.9 GHz, for the bias and Cc time constants), and the
+   fundamental is then taken over the next 24 whole periods (12.6 ns at 1.9 GHz) on a uniform
+   grid of T/64 by a DFT at the band's frequency.
 4. A second transient, with the same settling, window and checks, drives D + 14 dB. This
    full-swing drive must lie at least 2 dB above the highest envelope peak at the model's EVM
    point, which the model bench checks (row evm_peak, at most 12 dB above D). The output at D
@@ -869,3 +874,85 @@ The devices added to erdix_cgm for the power-down mode are listed below.
 | Mu | nfet_01v8, 1/0.15 | holds u at vss: the NMOS core off |
 | Mss | nfet_01v8, 0.42/0.15 | holds the injector's gate s at vss |
 | Mvb | nfet_01v8, 2/0.15 | pulls ibias and vbias to vss, about 0.5 kohm against the 6.6 pF of vbias and the unit gates |
+
+## 11. Second band near 900 MHz
+
+### 11.1 Board
+
+NB-IoT's widest deployments lie below 1 GHz, and Erdix covers them with the same die. Its input
+is resistive and its output is matched on the board, so the board chooses the band. The 900 MHz
+board (`benches/fixture/pa_load_900.spice`) has the parts of the 1.9 GHz board of section 6, and
+each inductor again has a series R = 2 pi f L / 20 at every frequency, now with f = 0.9 GHz.
+
+The drain capacitance of the extracted array was measured first, in a one-off deck outside the
+repository: the IP alone at code 16, its input on 50 ohm, rfout fed from vdd through 1 H and
+driven by an AC current. At 0.9 GHz rfout shows 0.50 pF at tt (0.48-0.51 pF over the six
+corners) in parallel with 0.81-2.09 mS of output conductance (1.21 mS at tt). The values below
+then give Rd = 100.0 ohm, real, at rfout at 0.9 GHz with the inductor losses and the array's
+0.50 pF counted; at 0.8 and 1.0 GHz the network shows 77 + j29 ohm and 93 - j43 ohm. With the
+array's own output conductance in parallel, the cascode drains see about 89 ohm at tt.
+
+| Element | Value | Reason |
+|---|---|---|
+| Lch, Rch | 12.66 nH, 3.580 ohm | 71.6 ohm at 0.9 GHz, the 1.9 GHz choke's reactance; 57 mV at 16 mA, as at 1.9 GHz |
+| Cp | 3.64 pF | with the array's 0.50 pF, the shunt capacitance for 100 ohm at 0.9 GHz |
+| Cblk | 1 uF | ideal DC block |
+| Lm, Rlm | 9.50 nH, 2.686 ohm | series L-match to 50 ohm, Q = 20 at 0.9 GHz |
+
+The choke keeps the 1.9 GHz choke's reactance rather than its inductance, so its loss is again
+1/16 of the load and its DC drop, which comes out of the headroom budget, stays at 57 mV. A
+100 ohm choke would drop 80 mV.
+
+### 11.2 What moves against 1.9 GHz
+
+The core and its bias are the same, so the core current and the power-down figures do not
+depend on the band. Three things move, as the plan foresaw:
+
+- The gain is 0.13-0.23 dB higher than at 1.9 GHz at every corner (14.15 dB against 13.96 dB at
+  tt, run R3), since less of the drain current is lost in the array's and the termination's
+  capacitance, so the compression drive D = 4 - G is as much lower.
+- The cascode gates' decoupling in the core (5.7 pF) is 31 ohm at 0.9 GHz against 14.6 ohm at
+  1.9 GHz. Rollett K is higher on the 900 MHz board (at least 5.65, at ss_hot, against 3.19 at
+  1.9 GHz); its minimum lies at code 16 at 0.98-1.16 GHz, near the gain peak (run R3).
+- S11 over 0.8-1.0 GHz is better than over 1.7-2.1 GHz (at most -14.2 dB against -10.6 dB),
+  because the input capacitance of the array and its wiring loads the termination less.
+
+No row of the band missed in its first run, so no board value or core device was changed for
+it, and `doc/failures.md` has no entry for the band.
+
+### 11.3 Benches
+
+The 900 MHz benches reuse the 1.9 GHz decks' analysis. Each of steps, sparam and compression is
+a deck of three lines (`benches/steps.sp` and `benches/steps_900.sp`, and so on): the band's
+board fixture, which sets the parameters fband, flo and fhi beside the board, then the shared
+analysis in `benches/analysis/`. The analyses take every frequency from these parameters: the
+`.ac` points, the band of S11, the frequency of S21 in power-down and of the compression tone.
+The compression bench settles for 63 ns at either band (120 periods at 1.9 GHz, as before, and 57
+at 0.9 GHz) and takes the fundamental over 24 periods; at tt, ss_cold and ff_cold, 57 periods
+give the same figures at 0.9 GHz as 120 periods within 0.004 dB and 0.001 V (one-off runs of
+`signoff sim` on the same day).
+
+The model bench runs at 0.9 GHz with `python3 benches/model.py --band 900`, bench model_900: the
+same test signal, the same levels, periods and held-out points, on the 900 MHz board, at code 16
+alone. The sweep reader and the figures take the list of codes (`--codes 16`), reject a row of
+any other code, and print a reason in place of every code-8 figure. ACLR1 is taken 6 dB below
+that corner's own 1 dB point at 0.9 GHz and agreement at D - 6 dB and at the level nearest the
+1 dB point, as at 1.9 GHz. The code-8 rows, the off gate's peak and the mismatch samples of
+the step rows stay at 1.9 GHz: mismatch belongs to the units and their bias, not to the band.
+
+The band's own rows beside the ten locked ones are the core current of its three decks, the
+output at the compression drive at ff_hot with vdd at 1.62 V, the spread of code 8 over its
+four pin sets, the agreement near the 1 dB point, the envelope peak at the EVM point and the
+sweep margin above it (so that the full-swing drive D + 14 dB still covers that peak), and S11
+and S21 in power-down, with EVM, OP1dB, the cascode's peak Vds and the output noise reported.
+
+### 11.4 Cost
+
+The 900 MHz benches cost about 27 CPU-minutes in the sign-off: compression_900 7 runs of about
+1.6 minutes (six corners and ff_hot at 1.62 V), model_900 6 of about 1.9, sparam_900 6 of about
+0.45 and steps_900 6 of about 0.3, each timed with eight runs side by side on the 8 cores in
+`signoff sim` runs of the same day. That is 2 minutes above the plan's 25. The faults check
+judges the model's fault mirror_slip on aclr1_900 instead of aclr1: it reruns that row's bench
+at every corner twice, and the model bench at 0.9 GHz, with code 16 alone, costs about half as
+much as the one at 1.9 GHz (sweep_cpu_min 2.2-2.6 against 3.8-4.5 in run R3). That saves about
+28 CPU-minutes of the faults check, about what the band adds to the specification check.
