@@ -22,8 +22,8 @@ Vens    ensrc 0     pwl(0 0 10n {vdd})
 Xterm   rfin  0     erdix_term
 Xarr    rfin  rfp   vbias vcas  en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
 + en14 en15 vdd 0 erdix_array
-Xcgm    vbias icas  pd    vdd   0     erdix_cgm
-Xcas    icas  vcas  pd    vdd   0     erdix_casbias
+Xcgm    vbias icas  ishift vcas pd   vdd   0     erdix_cgm
+Xcas    icas  ishift vcas pd   vdd   0     erdix_casbias
 
 Xfix    vsup  vdd   rfp   out   erdix_board
 

@@ -343,12 +343,17 @@ def draw_sparam(top, bottom, data, band, legend_size):
     top.set_ylabel("S11 (dB)")
     top.legend(fontsize=legend_size, loc="lower right")
 
-    # K spans five decades. The axis is symmetric-log, so a K below zero still shows.
+    # K spans five decades. A K at or below zero needs a symmetric-log axis, whose linear
+    # part near zero otherwise prints a stray 0 under 10^0, so a positive K gets a log axis.
     bottom.axhline(K_LIMIT, color=LIMIT_COLOUR, linewidth=1.2, label="K = 1")
-    bottom.set_yscale("symlog", linthresh=1.0, linscale=0.5)
     lowest = min(float(np.min(data[code]["kr"])) for code in SPARAM_CODES)
     highest = max(float(np.max(data[code]["kr"])) for code in SPARAM_CODES)
-    bottom.set_ylim(min(0.0, 2 * lowest), 2 * highest)
+    if lowest > 0:
+        bottom.set_yscale("log")
+        bottom.set_ylim(min(0.5, lowest / 2), 2 * highest)
+    else:
+        bottom.set_yscale("symlog", linthresh=1.0, linscale=0.5)
+        bottom.set_ylim(2 * lowest, 2 * highest)
     bottom.set_ylabel("Rollett K")
     bottom.set_xlabel("Frequency (GHz)")
     span = data[SPARAM_CODES[0]]["frequency"]

@@ -86,7 +86,8 @@ proc pin {name layer x0 y0 x1 y1} {
 # ------------------------------------------------------------------------------------------
 # Half-cells on a 4 x 8 grid, with a centre column for the bias replica
 set pitchX    11.2     ;# half-cell pitch, x
-set pitchY    27.8     ;# half-cell pitch, y
+set pitchY    48.95    ;# half-cell pitch, y
+set rfinY     47.35    ;# rfin line of a row, over the top of its Cc plates
 set gap       5.6      ;# replica column
 set rows      4
 set columns   8
@@ -98,15 +99,17 @@ set centreY   [expr {$arrayH / 2.0}]
 # rfout and vss on metal5: row straps carry 6.1 mA each at ff_hot, spines 24.4 mA DC and
 # 30 mA peak. Metal5 is rated 10.17 mA/um average at Tj 90 C (SKY130 high-density standard
 # cells, technology LEF, LAYER met5); every strap keeps 5x its current for the 110 C corner.
+# The vss straps are much wider than that because they carry the CS source return.
 set strapOut  3.0      ;# 31 mA, clear of the s jogs above it
-set strapVss  4.0      ;# 41 mA
+set vssY0     5.3      ;# vss strap, met5.2 (1.6 um) above the rfout strap
+set vssY1     34.6     ;# clear of the Cc top plates
 set spine     12.0     ;# 122 mA
 
 # vcas decoupling: one MIM at each end of every row, its bottom plate on the row's vcas line
 # and its top plate on vss. The rfin spine moves left of the MIMs, and the vss spine covers
 # them.
 set capW        15.0     ;# 0.72 pF a MIM
-set capL        23.4     ;# capm.11: 1.34 um below the rfin line
+set capL        23.4
 set capCellW    [expr {$capW + 1.86}]
 set capLeftX1   -2.9
 set capLeftX0   [expr {$capLeftX1 - $capCellW}]
@@ -136,21 +139,61 @@ for {set k 0} {$k < 16} {incr k} {
 }
 
 # ------------------------------------------------------------------------------------------
-# Half-cell: Cc, Riso, CS and cascode
+# Half-cell: thick cascode under its vcas MIM, then CS, Riso and Cc
 # ------------------------------------------------------------------------------------------
 load erdix_half
 set fetX 3.2    ;# FET column
+set casY 15.3   ;# cascode centre, fingers from y 3.3 to 27.3
+set csY  32.6   ;# CS centre, fingers from y 29.6 to 35.6
 
-place xcc  sky130_fd_pr__cap_mim_m3_1      6.3  22.625 w 7.05 l 7.85
-place xr   sky130_fd_pr__res_high_po_0p35  0.8  14.0   l 19 guard 0
-place xcas sky130_fd_pr__nfet_01v8         $fetX  6.4    w 8 l 0.15 nf 2 guard 0 viagate 0
-place xcs  sky130_fd_pr__nfet_01v8         $fetX  14.8   w 6 l 0.15 nf 2 guard 0 viagate 0
+place xcas sky130_fd_pr__nfet_g5v0d10v5    $fetX $casY  w 24 l 0.5 nf 2 guard 0 viagate 0
+place xcs  sky130_fd_pr__nfet_01v8         $fetX $csY   w 6 l 0.15 nf 2 guard 0 viagate 0
+place xr   sky130_fd_pr__res_high_po_0p35  0.8   24.6   l 19 guard 0
+place xcc  sky130_fd_pr__cap_mim_m3_1      6.3   42.1   w 7.05 l 11.2
+place xcv  sky130_fd_pr__cap_mim_m3_1      5.2   13.7   w 8 l 20
 
-# Gate straps
+# Cascode gate heads
+# Each finger is 2.3 kohm end to end, so both heads carry a poly bar across the two fingers
+# with eight contacts, two of them the generator's.
+foreach {polyY0 polyY1 contactY0 contactY1} {2.18 3.22 2.26 2.77  27.38 28.42 27.83 28.34} {
+    rect poly [expr {$fetX - 0.645}] $polyY0 [expr {$fetX + 0.645}] $polyY1
+    foreach rowY [list $contactY0 [expr {$contactY1 - 0.17}]] {
+        rect pc [expr {$fetX - 0.565}] $rowY [expr {$fetX + 0.565}] [expr {$rowY + 0.17}]
+    }
+}
+
+# vcas: contacted on each head, beside the rfout stripe below and between the x stripes
+# above, down to metal3 (the row's vcas line and the local MIM's bottom plate)
+rect li 2.2 2.18 4.2 3.11
+foreach {x0 x1 y0} {2.25 2.76 2.25  3.64 4.15 2.42} {
+    mcon $x0 $y0 $x1 3.05
+    stack {via1 via2} $x0 $y0 $x1 3.05
+}
+rect li [expr {$fetX - 0.645}] 27.49 [expr {$fetX + 0.645}] 28.42
+mcon 2.73 27.5 3.67 28.1
+stack {via1 via2} 2.73 27.5 3.67 28.1
+rect m3 0.0 0.3 4.4 3.7
+rect m3 2.67 23.8 3.73 28.15
+
+# rfout: the middle stripe down to the rfout via stack drawn per instance
+rect m1 2.95 1.2 3.45 27.3
+rect m1 2.95 1.2 6.25 2.2
+
+# x node: the cascode's outer stripes up to the CS drain
+rect m1 2.295 27.0 2.525 28.8
+rect m1 3.875 27.0 4.105 28.8
+rect m1 2.295 28.3 4.105 28.8
+rect m1 [expr {$fetX - 0.115}] 28.3 [expr {$fetX + 0.115}] 29.7
+
+# Body tap beside both devices
+ptap 5.95 3.8 6.45 35.4
+rect m1 5.9 3.75 6.5 35.45
+
+# CS gate straps
 # The generator contacts the two fingers at opposite ends. Both fingers are strapped in poly
 # at both ends instead, and every strap is contacted left of the device, so no finger is fed
 # from one end only.
-foreach {strapY0 strapY1} {1.96 2.30  10.51 10.84  11.36 11.69  17.90 18.24} {
+foreach {strapY0 strapY1} {29.16 29.49  35.71 36.05} {
     set strapY [expr {($strapY0 + $strapY1) / 2.0}]
     rect poly 1.64 $strapY0 [expr {$fetX + 0.405}] $strapY1
     foreach contactX {1.72 2.06} {
@@ -162,50 +205,42 @@ foreach {strapY0 strapY1} {1.96 2.30  10.51 10.84  11.36 11.69  17.90 18.24} {
     rect m1 1.45 [expr {$strapY - 0.145}] 2.16 [expr {$strapY + 0.145}]
 }
 
-# Cascode drain to the rfout via stack, which is drawn per instance. The drain stripes are
-# doubled on metal2 for the drain current at ff_hot.
-rect m1 [expr {$fetX - 0.22}] 1.2 [expr {$fetX + 0.22}] 10.4
-rect m1 [expr {$fetX - 0.22}] 1.2 6.25 1.7
-stack {via1} [expr {$fetX - 0.13}] 2.6 [expr {$fetX + 0.13}] 10.2
-rect m2 [expr {$fetX - 0.22}] 1.2 [expr {$fetX + 0.22}] 10.4
-rect m2 [expr {$fetX - 0.22}] 1.2 6.2 1.7
+# CS sources
+# A licon is 185 ohm, so each source stripe is widened outward for more contact columns: one
+# more on the left, where the gate contacts leave room, and three on the right.
+rect ndiff 2.235 29.6 2.575 35.6
+rect ndc   2.295 29.74 2.465 35.46
+rect li    2.295 29.66 2.805 35.54
+rect m1    2.515 29.6 2.875 35.6
+rect ndiff 3.825 29.6 4.845 35.6
+rect ndc   3.935 29.74 4.105 35.46
+rect ndc   4.275 29.74 4.445 35.46
+rect ndc   4.615 29.74 4.785 35.46
+rect li    3.595 29.66 4.845 35.54
+mcon 3.955 29.7 4.845 35.5
+rect m1    3.565 29.6 4.875 35.6
 
-# x node
-rect m1 2.3   2.4  2.835 11.4
-rect m1 3.565 2.4  4.1   11.4
-rect m1 2.3   11.0 4.1   11.4
-rect m1 [expr {$fetX - 0.22}] 11.0 [expr {$fetX + 0.22}] 17.8
-stack {via1} [expr {$fetX - 0.13}] 11.9 [expr {$fetX + 0.13}] 17.7
-rect m2 [expr {$fetX - 0.22}] 11.0 [expr {$fetX + 0.22}] 17.8
-
-# CS sources to vss, tap and stack to the vss strap
-rect m1 2.3   11.8 2.835 19.0
-rect m1 3.565 11.8 4.1   19.0
-rect m1 2.3   18.5 6.8   19.0
-rect m1 5.6   3.0  6.8   19.0
-ptap 5.95 3.3 6.45 18.2
-stack {via1 via2 via3 via4} 5.6 13.0 6.8 14.2
-rect m5 5.4 12.4 7.0 14.9
+# CS sources, tap and local MIM top plate to the vss strap
+stack {via1} 2.565 29.7 2.825 35.2
+stack {via1} 3.615 29.7 4.825 35.2
+stack {via1} 5.95  29.7 6.45  35.2
+rect m2 2.5 29.6 6.55 35.25
+stack {via2 via3} 2.6 29.7 6.45 34.3
+rect m4 2.1 23.4 6.7 34.6
+stack {via4} 2.3 24.3 6.5 34.4
 
 # g: CS gate, Riso top, Cc top plate
-rect li 1.2 17.99 [expr {$fetX + 0.405}] 18.16
-rect m1 0.45 17.93 1.45 18.22
-rect m1 0.05 17.93 1.15 25.55
-stack {via1 via2 via3} 0.05 19.8 0.6 20.6
-rect m4 0.05 19.75 2.9 20.65
-
-# s: Riso bottom, to metal3 for the jog to its track
-stack {via1 via2} 0.66 4.2 0.94 4.48
-rect m3 0.61 4.175 1.4 4.505
-
-# vcas: both cascode gate straps down to the row's vcas line
-rect li 1.45 2.04 [expr {$fetX - 0.075}] 2.21
-rect m1 1.45 -0.15 1.85 10.82
-stack {via1 via2} 1.5 -0.1 1.8 0.6
-rect m3 1.4 -0.15 2.2 0.65
+rect li 1.2 35.79 [expr {$fetX + 0.405}] 35.96
+rect m1 0.45 35.73 1.45 36.02
+rect m1 0.05 35.73 1.15 36.9
+stack {via1 via2 via3} 0.05 36.05 0.6 36.85
+rect m4 0.05 36.0 2.9 36.9
 
 # g: the CS's lower gate strap up to its upper one
-rect m1 1.45 11.38 1.85 18.22
+rect m1 1.45 29.18 1.85 36.02
+
+# s: Riso bottom, to metal2 for the jog to its track
+stack {via1} 0.66 14.8 0.94 15.08
 
 # ------------------------------------------------------------------------------------------
 # Dummy: a CS-sized device with every terminal on its substrate tap
@@ -279,36 +314,37 @@ rect m2 5.1 8.1 5.4 $switchH
 # Bias replica: XMrcs and XMrcas, centred on the origin
 # ------------------------------------------------------------------------------------------
 load erdix_replica
-place xmrcas sky130_fd_pr__nfet_01v8 0  5.5 w 8 l 0.15 nf 1 guard 0
-place xmrcs  sky130_fd_pr__nfet_01v8 0 -5.0 w 6 l 0.15 nf 1 guard 0
+place xmrcas sky130_fd_pr__nfet_g5v0d10v5 0 11.5 w 16 l 0.5 nf 2 guard 0 viagate 0
+place xmrcs  sky130_fd_pr__nfet_01v8      0 -6.0 w 6 l 0.15 nf 1 guard 0 viagate 0
 
-# Cascode gate to the vcas line
-rect m1 -0.145 0.15 0.145 1.34
-stack {via1 via2} -0.15 0.25 0.15 0.55
-rect m3 -0.4 0.2 0.4 0.6
+# xr: CS drain up to both cascode sources
+rect m1  0.105 -9.0  0.335 2.5
+rect m1 -0.905  2.0  0.905 2.5
+rect m1 -0.905  2.0 -0.675 3.5
+rect m1  0.675  2.0  0.905 3.5
 
-# xr
-rect m1 -1.0  5.3 -0.105  5.7
-rect m1 -1.0 -5.2 -0.105 -4.8
-rect m1 -1.0 -5.2 -0.7    5.7
+# Cascode gate, both fingers at their lower heads, to the vcas line
+rect li -0.645 3.14 1.75 3.31
+rect li  1.2   2.85 1.75 3.45
+mcon 1.3 2.95 1.65 3.35
+stack {via1 via2} 1.25 2.9 1.7 3.4
+rect m3 1.2 0.0 1.75 3.45
 
-# vbias: ibias in at the cascode drain, the rail out at the CS gate
-rect m1  0.105  5.3  1.0  5.7
-rect m1  0.7   -1.84 1.0  5.7
-rect m1 -0.145 -1.84 1.0 -1.61
-stack {via1} 0.7  5.35 1.0  5.65
-stack {via1} 0.7 -1.4  1.0 -1.1
+# vbias: ibias in at the cascode drain, the rail out at the CS gate, one metal2 line
+rect m1 -0.115 19.5 0.115 20.6
+rect m1 -0.115 20.2 1.05  20.6
+stack {via1} 0.7 20.25 1.0 20.55
+rect li -0.165 -9.6 1.05 -9.19
+mcon 0.7 -9.55 1.0 -9.25
+stack {via1} 0.7 -9.55 1.0 -9.25
 
-# Unused gate contacts, grown to the minimum metal1 area
-rect m1 -0.145  9.66 0.145 10.2
-rect m1 -0.145 -8.6  0.145 -8.16
-
-# CS source to the vss strap, with its tap
-rect m1 0.105 -5.2  1.6 -4.8
-rect m1 1.3   -15.0 1.6  9.3
-ptap 1.3 -12.5 1.6 9.0
-stack {via1 via2 via3 via4} 1.3 -15.2 2.5 -14.0
-rect m5 1.1 -15.85 2.7 -13.35
+# CS source to the vss strap of the row below, with the tap beside both devices
+set strapTop [expr {$vssY1 - $pitchY}]
+rect m1 -2.1 -6.2 -0.105 -5.8
+rect m1 -2.1 [expr {$strapTop - 1.9}] -1.6 19.9
+ptap -2.0 -12.0 -1.7 19.5
+stack {via1 via2 via3 via4} -2.5 [expr {$strapTop - 1.9}] -1.3 [expr {$strapTop - 0.7}]
+rect m5 -2.7 [expr {$strapTop - 2.5}] -1.1 [expr {$strapTop - 0.1}]
 
 # ------------------------------------------------------------------------------------------
 # Array
@@ -323,16 +359,15 @@ for {set k 0} {$k < 16} {incr k} {
         set x [columnX $column]
         set y [expr {$row * $pitchY}]
         instance erdix_half xu${k}_x$half $x $y
-        rect m1 [expr {$x + 2.7}] [expr {$y + 11.0}] [expr {$x + 3.7}] [expr {$y + 11.4}]
+        rect m1 [expr {$x + 2.7}] [expr {$y + 28.3}] [expr {$x + 3.7}] [expr {$y + 28.8}]
         label xu${k}_x${half}_x c m1
-        rect m1 [expr {$x + 0.15}] [expr {$y + 21.5}] [expr {$x + 1.05}] [expr {$y + 22.5}]
+        rect m1 [expr {$x + 0.15}] [expr {$y + 36.1}] [expr {$x + 1.05}] [expr {$y + 36.8}]
         label xu${k}_x${half}_g c m1
         stack {via1 via2 via3 via4} [expr {$x + 5.0}] [expr {$y + 1.0}] [expr {$x + 6.2}] [expr {$y + 2.2}]
         set track [trackX $column $row]
         set lineY [expr {$channelY - $pitchLine * $k}]
-        rect m3 [expr {$x + 0.61}] [expr {$y + 4.175}] [expr {$track + 0.35}] [expr {$y + 4.505}]
-        stack {via2} $track [expr {$y + 4.19}] [expr {$track + 0.3}] [expr {$y + 4.49}]
-        rect m2 $track $lineY [expr {$track + 0.3}] [expr {$y + 4.54}]
+        rect m2 [expr {$x + 0.61}] [expr {$y + 14.775}] [expr {$track + 0.35}] [expr {$y + 15.105}]
+        rect m2 $track $lineY [expr {$track + 0.3}] [expr {$y + 15.14}]
         stack {via2} $track [expr {$lineY + 0.05}] [expr {$track + 0.3}] [expr {$lineY + 0.35}]
     }
 }
@@ -388,11 +423,15 @@ rect m1 -14.0 [expr {$switchY + 9.6}] [expr {$arrayW + 3.0}] [expr {$switchY + 1
 rect m2 0 [expr {$switchY + 6.55}] [expr {$arrayW + 2.45}] [expr {$switchY + 6.95}]
 
 # Bias replica at the centre
-# ibias reaches the replica's drain on its own wire from the top edge, and the switch strip's
-# vbias rail leaves from the replica's gate, so no DC flows along the rail that the units tap.
+# ibias enters from the top edge and reaches the replica's drain first. Below it the line
+# only ties the CS gate to the switch strip's vbias rail, so no DC flows along the rail that
+# the units tap.
 instance erdix_replica xrep $centreX $centreY
-rect m2 [expr {$centreX + 0.7}] [expr {$switchY + 6.55}] [expr {$centreX + 1.0}] [expr {$centreY - 1.1}]
-rect m2 [expr {$centreX + 0.7}] [expr {$centreY + 5.3}]  [expr {$centreX + 1.0}] [expr {$arrayH + 9.0}]
+rect m2 [expr {$centreX + 0.7}] [expr {$switchY + 6.55}] [expr {$centreX + 1.0}] [expr {$arrayH + 9.0}]
+
+# Replica's cascode source, labelled for probes
+rect m1 [expr {$centreX - 0.9}] [expr {$centreY + 2.0}] [expr {$centreX + 0.9}] [expr {$centreY + 2.5}]
+label xr c m1
 
 # Dummy ring
 set dummy 0
@@ -406,7 +445,7 @@ foreach y [list -5.8 [expr {$arrayH + 5.8}]] {
     }
 }
 for {set r 0} {$r < $rows} {incr r} {
-    foreach y {6.4 14.8} {
+    foreach y [list $casY $csY] {
         instance erdix_dummy xd[incr dummy] -1.9 [expr {$r * $pitchY + $y}]
         instance erdix_dummy xd[incr dummy] [expr {$arrayW + 1.9}] [expr {$r * $pitchY + $y}]
     }
@@ -421,16 +460,16 @@ set rfoutX     [expr {$capRightX1 + 1.0}]
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitchY}]
     rect m3 $capLeftX0 [expr {$y - 0.35}] $capRightX1 [expr {$y + 0.65}]
-    rect m3 $rfinX     [expr {$y + 26.2}] $arrayW     [expr {$y + 27.0}]
+    rect m3 $rfinX     [expr {$y + $rfinY}] $arrayW     [expr {$y + $rfinY + 0.8}]
     rect m5 -1.0       [expr {$y + 0.7}]  [expr {$rfoutX + $spine}] [expr {$y + 0.7 + $strapOut}]
-    rect m5 $vssX0     [expr {$y + 11.6}] [expr {$arrayW + 3.6}] [expr {$y + 11.6 + $strapVss}]
+    rect m5 $vssX0     [expr {$y + $vssY0}] [expr {$arrayW + 3.6}] [expr {$y + $vssY1}]
     stack {via2} [expr {$arrayW + 3.85}] [expr {$y - 0.25}] [expr {$arrayW + 4.75}] [expr {$y + 0.65}]
 }
 set top [expr {($rows - 1) * $pitchY}]
-rect m3 $rfinX 26.2 [expr {$rfinX + 2.0}] [expr {$top + 27.0}]
+rect m3 $rfinX $rfinY [expr {$rfinX + 2.0}] [expr {$top + $rfinY + 0.8}]
 rect m2 [expr {$arrayW + 3.8}] -0.3 [expr {$arrayW + 4.8}] [expr {$top + 0.7}]
 rect m5 $rfoutX 0.7 [expr {$rfoutX + $spine}] [expr {$top + 0.7 + $strapOut}]
-rect m5 $vssX0 [expr {$switchY + 9.0}] $vssX1 [expr {$top + 25.6}]
+rect m5 $vssX0 [expr {$switchY + 9.0}] $vssX1 [expr {$top + $vssY1}]
 
 # ------------------------------------------------------------------------------------------
 # vcas decoupling
@@ -447,7 +486,7 @@ for {set r 0} {$r < $rows} {incr r} {
         rect m3 $x0 [expr {$y - 0.35}] [expr {$x0 + $capCellW}] [expr {$y + 1.2}]
         set edge [expr {$x0 + 0.2}]
         rect m4 [expr {$edge - 2.4}] [expr {$y + 11.0}] [expr {$edge + 0.4}] [expr {$y + 16.2}]
-        stack {via4} [expr {$edge - 2.2}] [expr {$y + 11.6}] [expr {$edge - 0.6}] [expr {$y + 11.6 + $strapVss}]
+        stack {via4} [expr {$edge - 2.2}] [expr {$y + 11.6}] [expr {$edge - 0.6}] [expr {$y + 15.6}]
     }
 }
 rect m1 -13.6 [expr {$switchY + 9.25}] -12.4 [expr {$switchY + 10.45}]

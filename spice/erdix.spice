@@ -16,7 +16,7 @@ Xarr    rfin  rfout vbias vcas  en0   en1   en2   en3   en4   en5   en6   en7   
 + en10  en11  en12  en13  en14  en15  vdd   vss   erdix_array
 
 * Bias
-Xcgm    vbias icas  pd    vdd   vss   erdix_cgm
-Xcas    icas  vcas  pd    vdd   vss   erdix_casbias
+Xcgm    vbias icas  ishift vcas pd   vdd   vss   erdix_cgm
+Xcas    icas  ishift vcas pd   vdd   vss   erdix_casbias
 
 .ends erdix

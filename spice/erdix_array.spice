@@ -26,19 +26,21 @@ Xu14   rfin  rfout vbias vcas  en14  vdd   vss   erdix_unit
 Xu15   rfin  rfout vbias vcas  en15  vdd   vss   erdix_unit
 
 * Bias replica
-* one 6 um CS finger under one 8 um cascode finger: a quarter unit at 4 x ibias
+* one 6 um CS finger: a quarter unit at 4 x ibias
 XMrcs   xr    vbias vss   vss   sky130_fd_pr__nfet_01v8  w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-* diode from the cascode drain: vbias about 0.97 V leaves the cascode 0.5 V
-XMrcas  vbias vcas  xr    vss   sky130_fd_pr__nfet_01v8  w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode from the cascode drain. Its Vds is only vbias - x (0.3-0.5 V), so it runs at 3/4 of
+* the unit cascode's current density, which brings xr within 15 mV of the units' x.
+XMrcas  vbias vcas  xr    vss   sky130_fd_pr__nfet_g5v0d10v5  w=32 l=0.5 nf=2
++ ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * vbias decoupling
 * 1.8 pF: 47 ohm at 1.9 GHz against 20 kohm of Riso, so leaked gate RF stays off vbias
 XCvb    vbias vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 
 * vcas decoupling, at both ends of each row
-* 0.72 pF each, 5.7 pF in all: 14.6 ohm at 1.9 GHz, no cascode gate more than 50 um of line away
+* 0.72 pF each, 5.7 pF in all, beside the 10.5 pF of the half-cells' own MIMs: 5.2 ohm at
+* 1.9 GHz, every cascode gate within 7.4 um of drawn line from a MIM
 * Top plate on vss, bottom plate on the row's vcas line.
 XCvl0   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4
 XCvl1   vss   vcas  sky130_fd_pr__cap_mim_m3_1  w=15 l=23.4

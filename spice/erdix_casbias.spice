@@ -1,26 +1,28 @@
 * ------------------------------------------------------------------------------------------
 * erdix_casbias.spice  Erdix cascode gate bias vcas
 * ------------------------------------------------------------------------------------------
-.subckt erdix_casbias icas vcas pd vdd vss
+.subckt erdix_casbias icas ishift vcas pd vdd vss
 
 * Replica stack
-* Three fingers at three unit currents: the density of one, a third of its resistance, so
-* vcas reaches its level within tens of ns at wake-up.
-* unit cascode's L, 2.4 x its current density: part of x_k's margin
-XMc     icas  icas  n     vss   sky130_fd_pr__nfet_01v8      w=1.8 l=0.15 nf=3
-+ ad=0.35 as=0.35 pd=3.56 ps=3.56
-* short triode CS replica: its Vds follows the CS overdrive
-XMt     n     icas  nf    vss   sky130_fd_pr__nfet_01v8      w=1.26 l=0.18 nf=3
+* vcas = Vgs(Mc) + Vds(Mt), so x_k = vcas - Vgs(unit cascode) follows the CS overdrive through
+* Mt. icas enters between the two devices, so its mirror device keeps 0.9-1.7 V of Vds, and Mc
+* runs on ishift alone. ishift falls as vcas nears vdd: at the hot corners at 1.62 V vcas
+* settles within about 10 mV of vdd, which is where compression wants it.
+* the unit cascode's device and L in three minimum fingers
+XMc     ishift ishift icas vss   sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 nf=3
 + ad=0.24 as=0.24 pd=2.84 ps=2.84
+* short triode CS replica: its Vds follows the CS overdrive
+XMt     icas  ishift nf    vss   sky130_fd_pr__nfet_01v8      w=0.84 l=0.18 nf=2
++ ad=0.12 as=0.24 pd=1.42 ps=2.84
 * stack cut in power-down
 * 12/0.15: about 4 mV at icas, a small part of x_k's margin
 XMf     nf    pdb   vss   vss   sky130_fd_pr__nfet_01v8      w=12 l=0.15 nf=3
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * Output filter
-* about 1.15 kohm: 20 MHz low-pass with the 6.7 pF on vcas, on the stack and mirror noise
-XRf     icas  vcas  vss         sky130_fd_pr__res_high_po    w=2 l=6
-* about 1 pF; the other 5.7 pF on vcas sit in the drawn core, beside the rows
+* about 1.15 kohm: 20 MHz low-pass with the vcas decoupling, on the stack and mirror noise
+XRf     ishift vcas vss         sky130_fd_pr__res_high_po    w=2 l=6
+* about 1 pF; the rest of the vcas decoupling sits in the drawn core
 XCd     vcas  vss               sky130_fd_pr__cap_mim_m3_1   w=22 l=22
 
 * ------------------------------------------------------------------------------------------

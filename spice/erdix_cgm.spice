@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * erdix_cgm.spice  Erdix constant-gm bias, cascoded beta multiplier
 * ------------------------------------------------------------------------------------------
-.subckt erdix_cgm ibias icas pd vdd vss
+.subckt erdix_cgm ibias icas ishift vcas pd vdd vss
 
 * ------------------------------------------------------------------------------------------
 * NMOS core
@@ -78,11 +78,18 @@ XMc5    ibias r     m5    vdd   sky130_fd_pr__pfet_01v8_lvt  w=288 l=0.5 nf=48
 + ad=41.76 as=43.5 pd=301.92 ps=314.5
 
 * icas to erdix_casbias
-* Not cascoded: vcas (1.17-1.37 V) leaves no room for a cascode at 1.62 V. It sags 8-15 %
-* at the hot corners at 1.62 V, which lowers x_k only a little.
-* 3 x M3: a stiff stack brings vcas to its level within tens of ns at wake-up
+* It enters the casbias stack between its two devices, at 0.2-0.5 V, so it keeps 0.9-1.7 V of
+* Vds and stays in saturation at every corner, uncascoded.
+* 3 x M3: three unit currents for the triode CS replica
 XM6     icas  q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=144 l=2 nf=24
 + ad=20.88 as=22.62 pd=150.96 ps=163.54
+
+* ishift to the top of the casbias stack
+* It has only vdd - vcas (0-0.6 V) and runs in triode. Its current falls as vcas nears vdd,
+* which holds vcas below the rail, and rises with vdd.
+* 2/3 of M3: x_k at ss_cold against the replica's triode margin at ff_hot
+XM8     ishift q    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=32 l=2 nf=8
++ ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * ------------------------------------------------------------------------------------------
 * Start-up
@@ -110,18 +117,18 @@ XMs3    r     s     vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=2
 * ------------------------------------------------------------------------------------------
 
 * While vcas is still low after a fast supply ramp or a wake-up, ibias would drive vbias to
-* the rail and the units would follow vcas up to twice their current. A copy of one finger of
-* the cascode bias stack, on the same node icas, holds vbias at vss until it sinks more than
-* a quarter of a unit current.
+* the rail and the units would follow vcas up to twice their current. One finger of each
+* casbias stack device, on vcas, holds vbias at vss until it sinks more than a quarter of a
+* unit current.
 
-* a quarter of a unit current: releases about 0.1 V below the stack's own level
+* a quarter of a unit current: releases with vcas about 0.2-0.4 V below its level
 XM7     h     q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12 l=2 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* copy of the erdix_casbias stack
-XMdc    h     icas  hn    vss   sky130_fd_pr__nfet_01v8      w=0.6 l=0.15
-+ ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMdt    hn    icas  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.18
+* one finger each of the casbias Mc and Mt
+XMdc    h     vcas  hn    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdt    hn    vcas  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.18
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbias hold

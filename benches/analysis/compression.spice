@@ -4,6 +4,7 @@
 * Included by each band's deck after its board fixture, which sets fband, flo and fhi.
 .include benches/fixture/enables.spice
 .include benches/fixture/pd.spice
+.include benches/fixture/rating.spice
 
 * ------------------------------------------------------------------------------------------
 * Circuit
@@ -22,10 +23,18 @@ Vens    ensrc vsup  0
 Xterm   rfin  0     erdix_term
 Xarr    rfin  rfp   vbias vcas  en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
 + en14 en15 vdd 0 erdix_array
-Xcgm    vbias icas  pd    vdd   0     erdix_cgm
-Xcas    icas  vcas  pd    vdd   0     erdix_casbias
+Xcgm    vbias icas  ishift vcas pd   vdd   0     erdix_cgm
+Xcas    icas  ishift vcas pd   vdd   0     erdix_casbias
 
 Xfix    vsup  vdd   rfp   out   erdix_board
+
+* CS probe
+* The extraction renumbers the array's devices, so the CS's Vdsat is read from a copy of one
+* half's CS whose gate and drain follow those of unit 0, half a.
+Eprg    prg   0     xarr.xu0.xa.g 0 1
+Eprx    prx   0     xarr.xu0.xa.x 0 1
+Xprobe  prx   prg   0     0     sky130_fd_pr__nfet_01v8  w=12 l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ------------------------------------------------------------------------------------------
 * Analysis
@@ -45,9 +54,9 @@ let tw0  = nset*tp
 let tw1  = (nset + 24)*tp
 let npts = 24*64
 
-* full-swing drive above D
-* 14 dB lies at least 2 dB above the envelope's highest peak at the model's EVM point, a
-* margin that the model bench checks (row evm_peak).
+* full-swing drive
+* The larger of D + 14 dB and the rated input. 14 dB lies at least 2 dB above the envelope's
+* highest peak at the model's EVM point, a margin that the model bench checks (row evm_peak).
 let swing = 14
 
 * results
@@ -55,6 +64,10 @@ let swing = 14
 * The vectors hold one element a drive: D first, then full swing.
 let icore  = -1
 let xk     = -1
+let xr     = -1
+let vds6   = -1
+let vdsat6 = 1
+let xmrg   = -1
 let gss    = -1000
 let pdrive = vector(2)*0 + 1000
 let pout   = vector(2)*0 - 1000
@@ -65,6 +78,9 @@ let vdsp   = vector(2)*0 - 1
 op
 let const.icore = 1000*i(v.xfix.vsrf)
 let const.xk = v(xarr.xu0.xa.x)
+let const.xr = v(xarr.xr)
+let const.vds6 = v(vdd) - v(icas)
+let const.vdsat6 = @m.xcgm.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 setplot const
 if not (icore > 0.1)
   echo "compression: core current $&icore mA at no drive: the bias is dead"
@@ -83,7 +99,7 @@ end
 * ------------------------------------------------------------------------------------------
 * Transient at each drive
 * ------------------------------------------------------------------------------------------
-save v(out) v(rfp) v(vcas) v(xarr.xu0.xa.x)
+save v(out) v(rfp) v(vcas) v(xarr.xu0.xa.x) @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let drive = 0
 while drive < 2
   setplot const
@@ -94,7 +110,13 @@ while drive < 2
   end
 
   * drive
-  let pin = 4 - gss + swing*drive
+  let pin = 4 - gss
+  if drive = 1
+    let pin = 4 - gss + swing
+    if pin_rated > pin
+      let pin = pin_rated
+    end
+  end
   let vamp = sqrt(8*50*1e-3*10^(pin/10))
   echo "compression: $name: G = $&gss dB, Pin = $&pin dBm, source amplitude $&vamp V"
   let vsinamp = 0
@@ -129,6 +151,12 @@ while drive < 2
   end
   let const.tend = time[length(time)-1]
   let const.vdsraw = vecmax(v(rfp) - v(xarr.xu0.xa.x))
+
+  * x above the CS's Vdsat over the window, at the compression drive
+  if drive = 0
+    let inwin = time ge tw0
+    let const.xmrg = vecmin((v(xarr.xu0.xa.x) - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat])*inwin + 1000*(1 - inwin))
+  end
   setplot const
   if not (tend ge tw1*0.9999)
     echo "compression: $name: transient stopped at $&tend s, before the window's end"
@@ -222,4 +250,10 @@ echo "fullswing_vdg_rms_v = $&vdg1"
 echo "fullswing_vds_peak_v = $&vds1"
 echo "icore_ma = $&icore"
 echo "xk_v = $&xk"
+let m6mrg = vds6 - vdsat6
+let repdx = 1000*abs(xr - xk)
+echo "compression: icas mirror M6 Vds $&vds6 V, Vdsat $&vdsat6 V; replica x $&xr V"
+echo "m6_margin_v = $&m6mrg"
+echo "xk_margin_v = $&xmrg"
+echo "replica_x_diff_mv = $&repdx"
 .endc

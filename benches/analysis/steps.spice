@@ -59,31 +59,38 @@ op
 let const.icore = 1000*i(v.xfix.vsrf)
 
 * ------------------------------------------------------------------------------------------
-* Code 8 from other pin sets
+* Code 8 from pin sets split by switch position
 * ------------------------------------------------------------------------------------------
-* Each set is eight pins from its first pin at its stride. The first set, en0..en7, is code 8
-* of the loop above and is not run again.
-*                      en0..en7  en8..en15  even  en4..en11
+* Unit k's select switch sits in column k%8 of the switch strip, where the vbias rail runs.
+* Each set holds eight units: the strip's left half, its right half, the outer column pairs
+* and the inner ones.
 setplot const
-compose first   values 0         8          0     4
-compose stride  values 1         1          2     1
+compose left   values 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0
+compose right  values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
+compose outer  values 1 1 0 0 0 0 1 1 1 1 0 0 0 0 1 1
+compose inner  values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
 let g8 = vector(4)*0 - 1000
-let g8[0] = g[8]
 
-let s = 1
+let s = 0
 while s < 4
   setplot const
+  if s = 0
+    let pins = left
+  end
+  if s = 1
+    let pins = right
+  end
+  if s = 2
+    let pins = outer
+  end
+  if s = 3
+    let pins = inner
+  end
   let k = 0
   while k < 16
-    alter ven$&k dc = 0
+    let level = vsupc*pins[k]
+    alter ven$&k dc = $&level
     let k = k + 1
-  end
-  let k = first[s]
-  let m = 0
-  while m < 8
-    alter ven$&k dc = $&vsupc
-    let k = k + stride[s]
-    let m = m + 1
   end
 
   * Run from const, so a failed .ac leaves const current instead of a plot of its own.
@@ -91,9 +98,7 @@ while s < 4
   set acplot = $curplot
   strcmp sameplot $acplot const
   if $sameplot = 0
-    let k = first[s]
-    let m = stride[s]
-    echo "steps: code 8 from en$&k at stride $&m made no plot: stale result"
+    echo "steps: code 8 from pin set $&s made no plot: stale result"
     quit 1
   end
   let const.g8[s] = db(2*mag(v(out)))
@@ -137,13 +142,13 @@ echo "gain_db = $&gmax"
 echo "min_step_db = $&minstep"
 echo "step_err_db = $&maxerr"
 echo "icore_ma = $&icore"
-let g8low = g8[0]
-let g8high = g8[1]
-let g8even = g8[2]
-let g8middle = g8[3]
-echo "code8_low_db = $&g8low"
-echo "code8_high_db = $&g8high"
-echo "code8_even_db = $&g8even"
-echo "code8_middle_db = $&g8middle"
+let g8left = g8[0]
+let g8right = g8[1]
+let g8outer = g8[2]
+let g8inner = g8[3]
+echo "code8_left_db = $&g8left"
+echo "code8_right_db = $&g8right"
+echo "code8_outer_db = $&g8outer"
+echo "code8_inner_db = $&g8inner"
 echo "code8_spread_db = $&spread"
 .endc
