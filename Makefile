@@ -4,13 +4,13 @@
 SHELL    := /bin/bash
 CONFIG   := signoff/erdix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := steps sparam compression idle powerdown wake_gain model \
-            steps_900 sparam_900 compression_900 model_900
+BENCHES  := steps sparam compression idle powerdown wake_gain model rfout_cap vswr \
+            steps_900 sparam_900 compression_900 model_900 vswr_900
 JOBS     ?= $(shell nproc)
 KIT       = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest check-kit layout crossings plots
+.PHONY: sim test pytest check-kit layout crossings vswr plots rc
 
 # ------------------------------------------------------------------------------------------
 # Tools and kit
@@ -53,18 +53,25 @@ pytest:
 # ------------------------------------------------------------------------------------------
 # Sign-off of every configuration
 # ------------------------------------------------------------------------------------------
-# Only PASS and OPEN (every failure on signoff/pending) let CI through.
+# The configurations run side by side, each into its own log, which is printed once all have
+# ended. Only PASS and OPEN (every failure on signoff/pending) let CI through.
 test: pytest layout
 	@mkdir -p build
-	@fail=0; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff-$$name.log 2>&1; \
+	    echo $$? > build/signoff-$$name.status; } & \
+	done; \
+	wait; \
+	fail=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
-	  status=$${PIPESTATUS[0]}; \
+	  cat build/signoff-$$name.log; \
+	  status=$$(cat build/signoff-$$name.status 2>/dev/null); \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) \
-	      [ $$status -eq 0 ] || { echo "make: signoff exited $$status on $$config" >&2; fail=1; } ;; \
+	      [ "$$status" = 0 ] || { echo "make: signoff exited '$$status' on $$config" >&2; fail=1; } ;; \
 	    *) echo "make: $$config ends in '$$last'" >&2; fail=1 ;; \
 	  esac; \
 	done; \
@@ -82,6 +89,53 @@ crossings: layout
 	    sparam_900 --samples 0 --out build/crossings -j 3; status=$$?; \
 	  python3 crossings/table.py | tee build/crossings/crossings.md || exit 1; \
 	  exit $$status
+
+# ------------------------------------------------------------------------------------------
+# Mismatched load at the other corners, outside CI
+# ------------------------------------------------------------------------------------------
+# The sign-off judges the vswr rows at tt, ff_cold and ff_hot. The table is printed even when
+# a run is voided, and the target then fails with signoff's own exit status.
+vswr: layout
+	@signoff sim $(CONFIG) vswr vswr_900 --corner ss_cold,ss_hot,tt_hot_lowres --samples 0 \
+	  --out build/vswr -j 3; status=$$?; \
+	  echo; echo "Mismatched load at ss_cold, ss_hot and tt_hot_lowres:"; \
+	  cat build/vswr/spec/table.md || exit 1; \
+	  exit $$status
+
+# ------------------------------------------------------------------------------------------
+# Resistance check of the drawn core, outside CI
+# ------------------------------------------------------------------------------------------
+# Magic numbers the resistors afresh in every extraction, so the array is extracted once, the
+# deck's lists are written from that netlist, and the copy of the configuration simulates
+# exactly that netlist (key extracted).
+RC_DIR := build/rc
+RC_GDS := build/layout/erdix_array.gds
+RC_NET := $(RC_DIR)/erdix_array.spice
+rc: check-kit
+	@test -s $(RC_GDS) || { echo "make: no $(RC_GDS)" >&2; exit 1; }
+	@mkdir -p $(RC_DIR)
+	@rm -rf $(RC_DIR)/extract $(RC_DIR)/sim $(RC_NET) $(RC_DIR)/rc_nets.spice $(RC_DIR)/rc_check.log
+
+# copy of the configuration
+	@sed '/^name *= *"erdix_array"/,/^parasitics/ s/^parasitics *= *"c"$$/parasitics = "rc"/' \
+	  $(CONFIG) > $(RC_DIR)/extract.toml
+	@test "$$(grep -c '^parasitics = "rc"$$' $(RC_DIR)/extract.toml)" = 1 || \
+	  { echo "make: no parasitics line of erdix_array to change in $(CONFIG)" >&2; exit 1; }
+
+# extraction and lists
+	@signoff extract $(RC_DIR)/extract.toml erdix_array -j 1 --out $(RC_DIR)/extract --to $(RC_DIR)
+	@python3 benches/rc_nets.py $(RC_NET) > $(RC_DIR)/rc_nets.spice
+	@{ sed '/^parasitics = "rc"$$/a extracted  = "$(RC_NET)"' $(RC_DIR)/extract.toml; \
+	   printf '\n[[bench]]\nname = "rc_check"\ndeck = "benches/rc_check.sp"\n'; \
+	   printf 'post = "python3 benches/oplog.py"\n'; } > $(RC_DIR)/erdix_rc.toml
+
+# deck at tt
+	@set -o pipefail; signoff sim $(RC_DIR)/erdix_rc.toml rc_check --corner tt --samples 0 -j 1 \
+	  --out $(RC_DIR)/sim 2>&1 | tee $(RC_DIR)/rc_check.log
+	@grep -q '^rc_check tt: gain_db=' $(RC_DIR)/rc_check.log || \
+	  { echo "make: signoff printed no figures of rc_check" >&2; exit 1; }
+	@echo; echo "RC check at tt, $$(date -u +%F), GDS sha1 $$(sha1sum $(RC_GDS) | cut -c1-12):"
+	@sed -n 's/^rc_check tt: //p' $(RC_DIR)/rc_check.log | tr ',' '\n' | sed 's/^ *//; s/=/ = /'
 
 # ------------------------------------------------------------------------------------------
 # Datasheet plots

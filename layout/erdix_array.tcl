@@ -206,24 +206,37 @@ foreach {strapY0 strapY1} {29.16 29.49  35.71 36.05} {
 }
 
 # CS sources
-# A licon is 185 ohm, so each source stripe is widened outward for more contact columns: one
-# more on the left, where the gate contacts leave room, and three on the right.
-rect ndiff 2.235 29.6 2.575 35.6
-rect ndc   2.295 29.74 2.465 35.46
-rect li    2.295 29.66 2.805 35.54
-rect m1    2.515 29.6 2.875 35.6
-rect ndiff 3.825 29.6 4.845 35.6
-rect ndc   3.935 29.74 4.105 35.46
-rect ndc   4.275 29.74 4.445 35.46
-rect ndc   4.615 29.74 4.785 35.46
-rect li    3.595 29.66 4.845 35.54
-mcon 3.955 29.7 4.845 35.5
-rect m1    3.565 29.6 4.875 35.6
+# A licon is 185 ohm and a 6 um column holds 17, so each source carries more columns outward:
+# two on the left, where Riso's implant ends the diffusion (rpm.3), and five on the right.
+# Columns stand 0.175 um apart, because Magic reads licons up to 0.17 um apart (mcons up to
+# 0.19 um) as one contact lumped at one point. For the same reason only every second column
+# on the right takes mcons.
+set pitchC 0.345
+foreach {side first count} [list -1 [expr {$fetX - 0.565}] 2  1 [expr {$fetX + 0.395}] 5] {
+    set xs {}
+    for {set c 0} {$c <= $count} {incr c} { lappend xs [expr {$first + $side * $c * $pitchC}] }
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.17}]
+    rect ndiff [expr {$x0 - 0.06}] 29.6 [expr {$x1 + 0.06}] 35.6
+    rect li $x0 29.66 $x1 35.54
+    for {set c 1} {$c <= $count} {incr c} {
+        set x [lindex $xs $c]
+        rect ndc $x 29.74 [expr {$x + 0.17}] 35.46
+        if {$side > 0 && $c % 2 == 0} { mcon $x 29.74 [expr {$x + 0.17}] 35.46 }
+    }
+}
+
+# Body tap butted against the right source, up to the tap strip
+rect psd [expr {$x1 + 0.06}] 29.6 6.0 35.6
+rect psc [expr {$x1 + 0.21}] 29.74 [expr {$x1 + 0.38}] 35.46
+rect li [expr {$x1 - 0.17}] 29.66 6.0 35.54
+
+rect m1 2.515 29.6 [expr {$fetX - 0.365}] 35.6
+rect m1 [expr {$fetX + 0.365}] 29.61 6.5 35.595
 
 # CS sources, tap and local MIM top plate to the vss strap
 stack {via1} 2.565 29.7 2.825 35.2
-stack {via1} 3.615 29.7 4.825 35.2
-stack {via1} 5.95  29.7 6.45  35.2
+stack {via1} [expr {$fetX + 0.42}] 29.7 6.45 35.2
 rect m2 2.5 29.6 6.55 35.25
 stack {via2 via3} 2.6 29.7 6.45 34.3
 rect m4 2.1 23.4 6.7 34.6
@@ -339,12 +352,23 @@ mcon 0.7 -9.55 1.0 -9.25
 stack {via1} 0.7 -9.55 1.0 -9.25
 
 # CS source to the vss strap of the row below, with the tap beside both devices
+# The source takes three more contact columns and metal1 and metal2 sheets down to the strap,
+# so it sits as far above vss as a unit's source does and the mirror keeps its ratio.
 set strapTop [expr {$vssY1 - $pitchY}]
-rect m1 -2.1 -6.2 -0.105 -5.8
-rect m1 -2.1 [expr {$strapTop - 1.9}] -1.6 19.9
 ptap -2.0 -12.0 -1.7 19.5
-stack {via1 via2 via3 via4} -2.5 [expr {$strapTop - 1.9}] -1.3 [expr {$strapTop - 0.7}]
-rect m5 -2.7 [expr {$strapTop - 2.5}] -1.1 [expr {$strapTop - 0.1}]
+rect m1 -2.1 -3.0 -1.6 19.9
+rect ndiff -1.40 -9.0 -0.365 -3.0
+rect li -1.34 -8.94 -0.135 -3.06
+for {set c 1} {$c <= 3} {incr c} {
+    set x [expr {-0.305 - $c * $pitchC}]
+    rect ndc $x -8.86 [expr {$x + 0.17}] -3.14
+    if {$c % 2 == 0} { mcon $x -8.86 [expr {$x + 0.17}] -3.14 }
+}
+rect m1 -2.6 [expr {$strapTop - 1.9}] -0.105 -3.0
+rect m2 -2.55 [expr {$strapTop - 1.9}] 0.4 -3.0
+stack {via1} -2.5 [expr {$strapTop - 1.85}] -0.16 -3.1
+stack {via2 via3 via4} -2.5 [expr {$strapTop - 1.85}] 0.35 [expr {$strapTop - 0.3}]
+rect m5 -2.7 [expr {$strapTop - 2.5}] 0.5 [expr {$strapTop - 0.1}]
 
 # ------------------------------------------------------------------------------------------
 # Array

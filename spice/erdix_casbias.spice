@@ -5,15 +5,15 @@
 
 * Replica stack
 * vcas = Vgs(Mc) + Vds(Mt), so x_k = vcas - Vgs(unit cascode) follows the CS overdrive through
-* Mt. icas enters between the two devices, so its mirror device keeps 0.9-1.7 V of Vds, and Mc
-* runs on ishift alone. ishift falls as vcas nears vdd: at the hot corners at 1.62 V vcas
-* settles within about 10 mV of vdd, which is where compression wants it.
-* the unit cascode's device and L in three minimum fingers
-XMc     ishift ishift icas vss   sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 nf=3
-+ ad=0.24 as=0.24 pd=2.84 ps=2.84
+* Mt. icas enters between the two devices, so its mirror device keeps 1.1-1.7 V of Vds, and Mc
+* runs on ishift alone. ishift falls as vcas nears vdd, which holds vcas 0.07-0.6 V below vdd.
+* the unit cascode's device and L in nine minimum fingers: near the unit's current density,
+* and strong enough to bring vcas back within tens of ns after a wake-up pulls it low
+XMc     ishift ishift icas vss   sky130_fd_pr__nfet_g5v0d10v5 w=3.78 l=0.5 nf=9
++ ad=0.61 as=0.73 pd=7.10 ps=8.52
 * short triode CS replica: its Vds follows the CS overdrive
-XMt     icas  ishift nf    vss   sky130_fd_pr__nfet_01v8      w=0.84 l=0.18 nf=2
-+ ad=0.12 as=0.24 pd=1.42 ps=2.84
+XMt     icas  ishift nf    vss   sky130_fd_pr__nfet_01v8      w=1.26 l=0.18 nf=3
++ ad=0.24 as=0.24 pd=2.84 ps=2.84
 * stack cut in power-down
 * 12/0.15: about 4 mV at icas, a small part of x_k's margin
 XMf     nf    pdb   vss   vss   sky130_fd_pr__nfet_01v8      w=12 l=0.15 nf=3

@@ -78,18 +78,18 @@ XMc5    ibias r     m5    vdd   sky130_fd_pr__pfet_01v8_lvt  w=288 l=0.5 nf=48
 + ad=41.76 as=43.5 pd=301.92 ps=314.5
 
 * icas to erdix_casbias
-* It enters the casbias stack between its two devices, at 0.2-0.5 V, so it keeps 0.9-1.7 V of
+* It enters the casbias stack between its two devices, at 0.2-0.5 V, so it keeps 1.1-1.7 V of
 * Vds and stays in saturation at every corner, uncascoded.
 * 3 x M3: three unit currents for the triode CS replica
 XM6     icas  q     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=144 l=2 nf=24
 + ad=20.88 as=22.62 pd=150.96 ps=163.54
 
 * ishift to the top of the casbias stack
-* It has only vdd - vcas (0-0.6 V) and runs in triode. Its current falls as vcas nears vdd,
+* It has only vdd - vcas (0.07-0.6 V) and runs in triode. Its current falls as vcas nears vdd,
 * which holds vcas below the rail, and rises with vdd.
-* 2/3 of M3: x_k at ss_cold against the replica's triode margin at ff_hot
-XM8     ishift q    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=32 l=2 nf=8
-+ ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 2 x M3: pulls vcas back up within tens of ns after a wake-up
+XM8     ishift q    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=96 l=2 nf=24
++ ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * ------------------------------------------------------------------------------------------
 * Start-up

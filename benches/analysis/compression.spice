@@ -44,12 +44,13 @@ set num_threads=1
 setplot const
 
 * period, grid and window
-* 63 ns settle the bias and Cc time constants (120 periods at 1.9 GHz, 57 at 0.9 GHz); the
-* fundamental is taken over 24 more periods.
+* 32 ns settle the bias and Cc time constants (60 periods at 1.9 GHz, 29 at 0.9 GHz); the
+* fundamental is taken over 24 more periods. Against 63 ns the output moved by at most
+* 0.004 dB and the stress by 1.6 mV at ss_cold and ff_cold in both bands.
 let f0   = fband
 let tp   = 1/f0
 let dt   = tp/64
-let nset = ceil(63.1e-9*f0)
+let nset = ceil(31.6e-9*f0)
 let tw0  = nset*tp
 let tw1  = (nset + 24)*tp
 let npts = 24*64
