@@ -53,17 +53,21 @@ pytest:
 # ------------------------------------------------------------------------------------------
 # Sign-off of every configuration
 # ------------------------------------------------------------------------------------------
-# The configurations run side by side, each into its own log, which is printed once all have
-# ended. Only PASS and OPEN (every failure on signoff/pending) let CI through.
-test: pytest layout
-	@mkdir -p build
-	@for config in $(CONFIGS); do \
+# The configurations and the model's tests run side by side, each into its own log, which is
+# printed once all have ended. Only PASS and OPEN (every failure on signoff/pending) let CI
+# through.
+test: layout
+	@mkdir -p build && rm -f build/pytest.status build/signoff-*.status
+	@{ $(MAKE) --no-print-directory pytest > build/pytest.log 2>&1; echo $$? > build/pytest.status; } & \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  { signoff run $$config > build/signoff-$$name.log 2>&1; \
 	    echo $$? > build/signoff-$$name.status; } & \
 	done; \
 	wait; \
 	fail=0; \
+	cat build/pytest.log; \
+	[ "$$(cat build/pytest.status 2>/dev/null)" = 0 ] || { echo "make: the model's tests failed" >&2; fail=1; }; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/signoff-$$name.log; \

@@ -457,22 +457,15 @@ rect m2 [expr {$centreX + 0.7}] [expr {$switchY + 6.55}] [expr {$centreX + 1.0}]
 rect m1 [expr {$centreX - 0.9}] [expr {$centreY + 2.0}] [expr {$centreX + 0.9}] [expr {$centreY + 2.5}]
 label xr c m1
 
-# Dummy ring
+# Dummies
+# A CS-sized dummy at each end of every row gives the end columns' CS devices the neighbour
+# that every inner CS has. The rows' outer edges hold the thick cascodes and the Cc plates,
+# with no CS within 20 um, so they take none; every dummy finger is a device in every
+# transient.
 set dummy 0
-for {set c 0} {$c < $columns} {incr c} {
-    instance erdix_dummy xd[incr dummy] [expr {[columnX $c] + $fetX}] -5.8
-    instance erdix_dummy xd[incr dummy] [expr {[columnX $c] + $fetX}] [expr {$arrayH + 5.8}]
-}
-foreach y [list -5.8 [expr {$arrayH + 5.8}]] {
-    foreach x [list -1.9 $centreX [expr {$arrayW + 1.9}]] {
-        instance erdix_dummy xd[incr dummy] $x $y
-    }
-}
 for {set r 0} {$r < $rows} {incr r} {
-    foreach y [list $casY $csY] {
-        instance erdix_dummy xd[incr dummy] -1.9 [expr {$r * $pitchY + $y}]
-        instance erdix_dummy xd[incr dummy] [expr {$arrayW + 1.9}] [expr {$r * $pitchY + $y}]
-    }
+    instance erdix_dummy xd[incr dummy] -1.9 [expr {$r * $pitchY + $csY}]
+    instance erdix_dummy xd[incr dummy] [expr {$arrayW + 1.9}] [expr {$r * $pitchY + $csY}]
 }
 
 # ------------------------------------------------------------------------------------------

@@ -48,9 +48,10 @@ The sources are listed below.
 | `spice/erdix_casbias.spice` | cascode bias: cascode replica over a triode CS replica, power-down switches |
 | `layout/erdix_array.tcl` | the drawn core, Magic Tcl from the kit's device generators |
 | `layout/plot_core.py` | `doc/erdix_array.png` from the drawn core |
-| `benches/fixture/` | the boards around the IP (`pa_load.spice` at 1.9 GHz, `pa_load_900.spice` at 900 MHz), each setting its band; the enable sources and the pd driver (`pd.spice`) |
-| `benches/*.sp` | steps, sparam, compression and their 900 MHz decks (`*_900.sp`), idle, powerdown, wake_gain, array_gm (ngspice decks) |
-| `benches/analysis/` | the steps, sparam and compression analyses that both bands' decks include after their board |
+| `benches/fixture/` | the boards around the IP (`pa_load.spice` at 1.9 GHz, `pa_load_900.spice` at 900 MHz), each setting its band; the enable sources, the pd driver (`pd.spice`) and the rated RF input (`rating.spice`) |
+| `benches/*.sp` | steps, sparam, compression, vswr and their 900 MHz decks (`*_900.sp`), idle, powerdown, wake_gain, rfout_cap, array_gm, rc_check (ngspice decks) |
+| `benches/analysis/` | the steps, sparam, compression and vswr analyses that both bands' decks include after their board |
+| `benches/rc_nets.py` | the net groups of the array's RC extraction for `make rc` |
 | `benches/model.py` | model bench: transistor sweeps of codes 16 and 8 (`model_small.sp`, `model_stair.sp`), then the model; `--band 900` sweeps code 16 on the 900 MHz board |
 | `model/` | Python model: sweep file, AM/AM and AM/PM fit, NB-IoT test signal, ACLR1 and EVM |
 | `tests/` | pytest cases of the model, with the project's own inputs in `tests/cases/` |
@@ -129,6 +130,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason
 | `make test` | what CI runs: the model's tests, the layout, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`; fails on a failed test or on SIGNOFF FAIL or ERROR |
 | `make plots RUN=... NAME=...` | the datasheet's plots from a finished sign-off run |
 | `make crossings` | the shortest benches, with the 900 MHz steps and sparam, at every crossing of the ranges (outside CI) |
+| `make vswr` | the mismatched-load benches of both bands at ss_cold, ss_hot and tt_hot_lowres, the corners that CI leaves out (outside CI) |
+| `make rc` | the drawn core extracted with resistance, then the gain with each group of nets shorted and the spread of the units' bias at tt (outside CI) |
 
 While designing: `signoff sim signoff/erdix.toml BENCH --corner tt --samples 0`.
 `.ci/run` installs the Python packages of `requirements.txt`, checks the tools and calls

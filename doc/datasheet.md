@@ -67,7 +67,18 @@ therefore give the gain of code N, and no decoder is needed. Code 8 from four pi
 en8..en15, the even pins, en4..en11) gives gains within 0.045 dB of each other at every corner
 (limit 0.1 dB, run R2). The pins are static: the gain is set while no signal is sent.
 
-## 3. Operating conditions
+## 3. Ratings and operating conditions
+
+### 3.1 Absolute maximum ratings
+
+Erdix survives the conditions below without damage; it is specified only under the operating
+conditions of section 3.2. Each rating gives its reason. The rated RF input is the drive of the
+compression bench's full swing (section 4.4) and of the mismatched-load bench (section 4.7), so
+the stress rows hold at every drive that the datasheet allows.
+
+RATINGSTABLE
+
+### 3.2 Operating conditions
 
 The driver is specified over the ranges below.
 

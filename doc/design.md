@@ -8,14 +8,16 @@ amplifier (50 ohm load through an off-chip choke and L-match). The gain stage is
 single-ended cascode, split into 16 equal segments that share one drain. Sixteen static
 thermometer enable pins switch the segments, and code N is N pins high. A constant-gm beta
 multiplier biases the common-source gates through a replica mirror, and a replica stack sets
-the cascode gate voltage vcas. Pin pd high holds both bias blocks at zero current and turns
+the cascode gate voltage vcas. The common-source devices are thin-oxide nfet_01v8 and the
+cascodes thick-oxide nfet_g5v0d10v5, which holds the drain's peaks at full swing and into a
+mismatched load (section 12). Pin pd high holds both bias blocks at zero current and turns
 every segment off (section 10).
 
 ```
  vdd ───────┬──────────────────────────────────────────────────┐
             │                                                  │ choke Lch (board)
   erdix_cgm ┤ ibias ─► replica mirror ─ vbias ───────────┐     │
-    ▲       │ icas ──► erdix_casbias ── vcas ───────┐    │     │
+    ▲       │ icas, ishift ─► erdix_casbias ─ vcas ─┐    │     │
  pd ┴──────────────────────┘                        ▼    ▼     │
  rfin ──┬──────────────────────────────────►  erdix_array ─────┴── rfout ── board: Cp, DC block,
         │                                   16 x erdix_unit                 Lm, 50 ohm load
@@ -26,7 +28,7 @@ every segment off (section 10).
                 s ─ weak pull-down (on when en_k = 0) ─ vss
                 en_k ─ inverter ─ en_b_k
  erdix_half     rfin ─ Cc ─ g ─ CS ─ x ─ cascode (gate vcas) ─ rfout
-                s ─ Riso ─ g
+                s ─ Riso ─ g ;  vcas ─ local MIM ─ vss
 ```
 
 The top subcircuit `erdix` has the ports below.
@@ -48,7 +50,7 @@ Each block is one hand-written SPICE file in `spice/`, as listed below.
 | erdix_term.spice | shunt input termination |
 | erdix_array.spice | 16 unit instances, replica mirror and vbias decoupling (the drawn core) |
 | erdix_unit.spice | one segment: two half-cells, select switch, pull-down, enable inverter |
-| erdix_half.spice | half a segment: Cc, Riso, CS and cascode |
+| erdix_half.spice | half a segment: Cc, Riso, CS, cascode and its local vcas MIM |
 | erdix_cgm.spice | constant-gm beta multiplier with start-up, vcas interlock and power-down switches |
 | erdix_casbias.spice | cascode gate bias vcas, with its power-down switches |
 
@@ -85,17 +87,19 @@ The half-cell's devices and the reasons for their sizes are given below.
 
 | Device | Size | Reason |
 |---|---|---|
-| Cc | cap_mim_m3_1, 7.05 x 7.85 um (116 fF) | half of the unit's input divider k = Cc/(Cc + Cg), about 0.87 against the gate and its drawn straps and wiring |
+| Cc | cap_mim_m3_1, 7.05 x 11.2 um (163 fF) | half of the unit's input divider k = Cc/(Cc + Cg), about 0.87 against the gate, the thick cascode's load on x and the drawn wiring (section 12.2) |
 | Riso | res_high_po, 0.35 x 19 um (20 kohm) | isolates the gate from the switch and vbias at RF, against about 1 kohm of gate node at 1.9 GHz |
 | CS | nfet_01v8, 12/0.15, two 6 um fingers | half of the unit's 24/0.15, gm 3.7 mS at 0.5 mA |
-| cascode | nfet_01v8, 16/0.15, two 8 um fingers | 4/3 of the CS, so its Vdsat at the peak current stays near 0.2 V |
+| cascode | nfet_g5v0d10v5, 48/0.5, two 24 um fingers | thick oxide for the drain's peaks (section 12); four times the CS's width, so its Vdsat at the hot corners' peak current leaves compression its margin at 1.62 V; rfout on the middle diffusion |
+| Cv | cap_mim_m3_1, 8 x 20 um (0.33 pF), vcas to vss | local RF ground of the cascode's gate, against its 60 fF of Cgs (section 12.2) |
 
 Cc's top plate is on the gate and its bottom plate on rfin, where its parasitic is driven from
 the 50 ohm side. The CS runs at minimum L for fT
 (about 60 GHz here). Its gm keeps the gain's margin at ss_hot and after extraction, and near
 moderate inversion its Vdsat and the rise of its current where mobility falls stay small. The
 cascode's gm takes most of the CS current against the CS's own output conductance (the current
-transfer a). In the first cut each unit was one cell, with Cc 10 x 10 um (about 206 fF against
+transfer a). Until the thick-oxide cascode of section 12, the cascode was an nfet_01v8 of
+16/0.15 in two 8 um fingers and Cc was 7.05 x 7.85 um (116 fF). In the first cut each unit was one cell, with Cc 10 x 10 um (about 206 fF against
 about 23 fF at the gate), a CS of 24/0.15 and a cascode of 32/0.15, each in four fingers. Its
 gm was about 7.4 mS at 1 mA at tt.
 
@@ -118,11 +122,11 @@ every off unit's Cc into a shunt capacitor at rfin and cost S11 at low codes.
 
 The array instantiates the 16 units separately, never with m = 16, because copies made with m
 share one mismatch draw. A replica mirror of a quarter unit turns the constant-gm current ibias
-into the CS gate bias vbias. It is one 6 um CS finger under one 8 um cascode finger, with its
-cascode gate on the same vcas, so its x node sits where the units' x nodes sit and the unit
-current is 4 x ibias. It is diode-connected from the cascode drain to the CS gate (a low-voltage
-cascode mirror). vbias is about 0.97 V at tt, which leaves the replica cascode about 0.5 V of
-Vds.
+into the CS gate bias vbias. It is one 6 um CS finger under a thick-oxide cascode of 32 um,
+with its cascode gate on the same vcas, so its x node sits where the units' x nodes sit and the
+unit current is 4 x ibias. It is diode-connected from the cascode drain to the CS gate (a
+low-voltage cascode mirror). vbias is about 0.91 V at tt, which leaves the replica cascode
+about 0.5 V of Vds.
 
 The array's devices are listed below.
 
@@ -130,9 +134,9 @@ The array's devices are listed below.
 |---|---|---|
 | Xu0 .. Xu15 | 16 x erdix_unit | separate instances for separate mismatch draws |
 | replica CS | nfet_01v8, 6/0.15 | one CS finger, a quarter unit |
-| replica cascode | nfet_01v8, 8/0.15 | one cascode finger, gate on vcas |
+| replica cascode | nfet_g5v0d10v5, 32/0.5, two 16 um fingers | gate on vcas. Its drain is vbias, so it has only 0.3-0.5 V of Vds; at 3/4 of the units' current density its x sits within 15 mV of theirs (section 12.3) |
 | vbias decoupling | cap_mim_m3_1, 30 x 30 um (about 1.8 pF) | 47 ohm at 1.9 GHz against 20 kohm of Riso, so the RF that leaks back from the gates stays off vbias |
-| vcas decoupling | 8 x cap_mim_m3_1, 15 x 23.4 um (0.72 pF each, 5.7 pF in all) | one at each end of every row, so every cascode gate sees 14.6 ohm at 1.9 GHz through at most 50 um of row line (section 8.3) |
+| vcas decoupling | 8 x cap_mim_m3_1, 15 x 23.4 um (0.72 pF each, 5.7 pF in all) | one at each end of every row, beside the 32 half-cells' own 0.33 pF (10.5 pF): 5.2 ohm at 1.9 GHz in all, every cascode gate within 7.4 um of drawn line from a MIM (section 8.3) |
 
 ibias enters the array at the replica's drain on its own wire, and the units' vbias rail is
 taken from the replica's gate. No DC flows along the rail that the select switches tap, so
@@ -171,8 +175,8 @@ zero-current state. Ms3 is weak (0.42/2), so the loop then rises to its operatin
 below, without overshoot (section 10.3). Once the loop runs, t is near 0.9 V, Ms2 holds s at a
 few mV and Ms3 is off (about 1e-19 A). Only Ms1's 0.3-2 uA remain.
 
-The supply current at tt is 2 x 41 uA (core) + 247 uA (ibias) + 123 uA (icas) + 10 uA (the
-interlock of section 10.4) + 1 uA = 0.46 mA.
+The supply current at tt is 2 x 41 uA (core) + 247 uA (ibias) + 132 uA (icas) + 82 uA
+(ishift) + 10 uA (the interlock of section 10.4) + 1 uA = 0.55 mA.
 
 The devices of erdix_cgm are listed below.
 
@@ -187,43 +191,57 @@ The devices of erdix_cgm are listed below.
 | Mc3, Mc4 | pfet_01v8_lvt, 48/0.5 | gate r = q - I Rp, so M3 and M4 both sit at a Vsd of about I Rp plus the Vsg difference, whatever VDD. Short L, they only shield |
 | Rp | res_high_po, 0.35 x 4.5 um (about 5.4 kohm) | I Rp about 0.22 V at tt (0.29 V at ff_hot, where Mc4 then sits at the edge of saturation) |
 | M5, Mc5 | pfet_01v8_lvt, 288/2 and 288/0.5, 48 fingers | ibias, 6 x the unit, 247 uA at tt. Cascoded like M4, so the ratio holds with vbias (0.88-0.93 V) at any VDD |
-| M6 | pfet_01v8_lvt, 144/2 | icas, 3 x the unit (123 uA at tt), so that the casbias stack is stiff and vcas settles within tens of ns at wake-up (section 10.3). Not cascoded, because vcas (1.17-1.37 V) leaves no room for a cascode at 1.62 V. At ss_hot and ff_hot at 1.62 V it sags 8-15 %, which only lowers x_k a little |
+| M6 | pfet_01v8_lvt, 144/2 | icas, 3 x the unit (132 uA at tt), for the triode CS replica of the casbias stack (section 4). It feeds the stack between its two devices, at 0.2-0.6 V, so it keeps 1.0-1.7 V of Vds and 0.7-1.5 V above its Vdsat at every corner, uncascoded |
+| M8 | pfet_01v8_lvt, 96/2, 24 fingers | ishift, the current of the casbias stack's diode. vcas sits only 0.07-0.6 V below vdd, so M8 runs in triode: its current falls as vcas nears vdd, which keeps vcas below the rail, and at 2 x M3 it pulls vcas back up within tens of ns after a wake-up (`doc/failures.md`, entry 6.4) |
 | Ms1 | pfet_01v8, 0.42/8 | weak pull-up, 0.3-2 uA, its gate on pd so that it is off in power-down. A regular pfet_01v8 so that it stays weak at ff_hot |
 | Ms2 | nfet_01v8, 1/0.15 | sense device on t (0.9 V in operation, 0 V with no current). Sinks tens of times Ms1's current in operation, so s sits at a few mV |
 | Ms3 | nfet_01v8, 0.42/2 | pulls r to ground while s is high, off in operation. Weak, so the loop approaches its operating point from below; a 1/0.5 injector drove it 18 % above at ff_cold (`doc/failures.md`, entry 5.2) |
 
 ## 4. Cascode bias
 
-erdix_casbias makes vcas from a diode-connected cascode replica Mc over a common-source replica
-Mt in triode, fed by icas (three unit currents of erdix_cgm, 123 uA at tt). Then
-vcas = Vgs(Mc) + Vds(Mt) and x_k = vcas - Vgs(unit cascode). Mt is a short-channel nfet like the
-CS, with its gate on the diode node, so its Vds follows the CS overdrive (mobility, velocity
-saturation and the constant-gm current). x_k then stays 0.22-0.30 V above the CS's Vdsat at
-every corner. A two-diode stack would put x_k at one Vgs and add Vth's rise at cold.
+erdix_casbias makes vcas from a diode-connected replica Mc of the thick-oxide cascode over a
+common-source replica Mt in triode. Then vcas = Vgs(Mc) + Vds(Mt) and
+x_k = vcas - Vgs(unit cascode). Mt is a short-channel nfet like the CS, with its gate on the
+diode node, so its Vds follows the CS overdrive (mobility, velocity saturation and the
+constant-gm current). A two-diode stack would put x_k at one Vgs and add Vth's rise at cold.
 
-The resulting x_k is given below for each corner.
+The thick cascode needs about 1.15 V of Vgs, so vcas lies only 0.07-0.6 V below vdd. Two
+currents of erdix_cgm feed the stack for that reason. icas (M6, three unit currents, 132 uA at
+tt) enters between Mc and Mt, at 0.24-0.49 V, where its mirror device keeps more than 1.1 V
+of Vds. ishift (M8, 82 uA at tt) feeds the diode from the top. M8 has only vdd - vcas across
+it and runs in triode, so its current falls as vcas rises towards vdd, and vcas settles below
+the rail at every corner: 65 mV below it at tt_hot_lowres (ishift 39 uA), 0.57 V below at
+ff_cold (92 uA). Mc runs on ishift alone, near the units' current density. A level shift above the stack, with the diode's drain
+fed by icas below its gate, was tried first and raised vcas instead (`doc/failures.md`, entry
+6.1).
 
-| Corner | ss_cold | ff_cold | tt | ss_hot | ff_hot | ff_hot at 1.62 V |
-|---|---|---|---|---|---|---|
-| x_k | 0.33 V | 0.36 V | 0.41 V | 0.46 V | 0.51 V | 0.45 V |
+The resulting vcas and x_k, with the icas mirror's margin and the replica's x against a unit's,
+are given below for each corner (run R4, compression bench's operating point, extracted).
 
-x_k can't also be 0.40 V at ss_cold. A margin that follows the overdrive shrinks where mobility
-is high, and lifting it there would push the hot corners past 0.5 V, into the headroom at
-1.62 V. Rf separates the stack from the decoupled output, and with the 6.7 pF on vcas (1.0 pF
-here, 5.7 pF in the core) it is a 20 MHz low-pass on the noise of the stack and of the icas
-mirror. No DC flows into the cascode gates, so vcas equals the diode node, and at RF the MIMs in
-the core hold every cascode gate.
+X4TABLE
+
+At the hot corners with 1.62 V, vcas comes within 65-86 mV of vdd, which is where compression
+at 1.62 V wants it, and higher vcas there raised the output at the compression drive. Rf
+separates the stack from the decoupled output, and
+with the 17.3 pF on vcas (1.0 pF here, 16.3 pF in the core) it is a 8 MHz low-pass on the noise
+of the stack and of the mirrors. No DC flows into the cascode gates, so vcas equals the diode
+node, and at RF the MIMs in the core hold every cascode gate.
+
+At a wake-up the stack pulls vcas down from vdd before the bias loop delivers icas, so vcas
+first falls 0.2-0.35 V below its level, and ishift alone brings it back. Mc and M8 are sized
+three times their DC need for that, so vcas is back within a few millivolts before the core
+current settles (entry 6.4).
 
 The devices of erdix_casbias are listed below.
 
 | Device | Size | Reason |
 |---|---|---|
-| Mc | nfet_01v8, 3 x 0.6/0.15 | cascode replica at the unit cascode's L. It runs at about 2.4 x the unit cascode's current density, which adds a part of the overdrive to x_k |
-| Mt | nfet_01v8, 3 x 0.42/0.18 | CS replica in triode (gate at vcas, about 1.3 V). Its Vds (about 0.23 V at tt) with Mc's extra overdrive sets x_k. With L = 1 um the spread of x_k over corners was nearly twice as wide |
-| Rf | res_high_po, 2 x 6 um (about 1.15 kohm) | with the 6.7 pF on vcas a 20 MHz low-pass on the noise of the stack and of the icas mirror. It also makes icas and vcas two nets |
-| Cd | cap_mim_m3_1, 22 x 22 um (about 1.0 pF) | the local end of the Rf low-pass. The RF ground of the cascode gates is the 5.7 pF drawn in the core beside the rows (section 8.3), so that no wire to this block lies in the cascode gates' return path |
-| Mf | nfet_01v8, 12/0.15 | cuts the stack in power-down. About 4 mV across it at icas, a small part of x_k's margin |
-| Mvp | pfet_01v8, 2/0.15 | pulls vcas to vdd in power-down, about 1 kohm against the 6.7 pF on vcas (section 10) |
+| Mc | nfet_g5v0d10v5, 3.78/0.5, nine 0.42 um fingers | the unit cascode's device and L. Nine fingers carry ishift near the units' density and pull vcas back up fast after a wake-up |
+| Mt | nfet_01v8, 1.26/0.18, three fingers | CS replica in triode (gate at vcas), carrying icas and ishift. Its Vds, 0.24-0.49 V over the corners, sets x_k. Two fingers put x_k at ff_hot so high that the replica's cascode left saturation (entry 6.2) |
+| Rf | res_high_po, 2 x 6 um (about 1.15 kohm) | with the 17.3 pF on vcas an 8 MHz low-pass on the noise of the stack and of the mirrors. It also makes ishift and vcas two nets |
+| Cd | cap_mim_m3_1, 22 x 22 um (about 1.0 pF) | the local end of the Rf low-pass. The RF ground of the cascode gates is the 16.3 pF drawn in the core (section 8.3), so that no wire to this block lies in the cascode gates' return path |
+| Mf | nfet_01v8, 12/0.15 | cuts the stack in power-down, a few millivolts at icas and ishift |
+| Mvp | pfet_01v8, 2/0.15 | pulls vcas to vdd in power-down, about 1 kohm against the 17.3 pF on vcas (section 10) |
 | Min, Mip | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | the block's own pd inverter |
 
 ## 5. Termination
@@ -247,17 +265,19 @@ has the same parts with other values. A choke Lch feeds rfout from the supply, a
 ideal DC block Cblk and a series Lm lead to the 50 ohm load, which belongs to the bench (a
 resistor, or the second port of `.sp`). Each inductor has a series R = 2 pi 1.9 GHz L / 20 at
 every frequency, which gives Q = 20 at 1.9 GHz with the DC drop included. The values make
-Rd = 100 ohm at rfout at 1.9 GHz, computed with the losses. The total shunt capacitance at
-rfout is about 1.96 pF, of which the array's drain and straps are a part, and Cp is the rest.
-Cp was first tuned on the schematic (1.65 pF) and then retuned once on the extracted array at tt
-to 1.5 pF, which puts the gain peak at 1.95 GHz. The output network's efficiency is 0.883.
+Rd = 100 ohm, real, at rfout at 1.9 GHz, computed with the losses. The total shunt capacitance
+at rfout is then 1.961 pF, of which the IP's own capacitance at rfout is a part, and Cp is the
+rest. The rfout_cap bench (section 7.9) measures the IP's part on the extracted array: 1.026 pF
+at tt, 0.99-1.07 pF over the corners, with the thick-oxide cascodes' drains (0.50 pF on the
+thin-cascode core, at 0.9 GHz). Cp is therefore 0.935 pF (1.5 pF before). The output network's efficiency
+is 0.883.
 
 The fixture's elements are listed below.
 
 | Element | Value | Note |
 |---|---|---|
 | Lch, Rch | 6 nH, 3.581 ohm | choke, 57 mV at 16 mA, its loss 1/16 of the load |
-| Cp | 1.5 pF | the rest of the shunt capacitance at rfout, with the extracted array |
+| Cp | 0.935 pF | 1.961 pF less the IP's 1.026 pF at rfout (tt, extracted) |
 | Cblk | 1 uF | ideal DC block |
 | Lm, Rlm | 4.50 nH, 2.686 ohm | series L-match |
 | Vsvdd | 0 V | sense source at the IP's vdd pin |
@@ -292,16 +312,22 @@ The steps bench runs one `.ac` at 1.9 GHz for each code from 1 to 16 in one deck
 50 ohm source into a 50 ohm load. A gain that moves by less than 1e-6 dB from one code to the
 next stops the run.
 
-Code 8 is then run from three more pin sets, because the units share one bias rail and any N
-pins must give the gain of code N (design review, finding D3). Every set has eight pins, and
-code 8 of the code loop is the first set. The sets and their figures are listed below.
+Code 8 is then run from four pin sets, because the units share one bias rail and any N pins
+must give the gain of code N (design review, findings D3 and V1). The sets are split by the
+position of the units' select switches, since a drop along the rail would follow the switch
+strip: unit k's switch sits in column k%8 of the strip, units k and k + 8 side by side. Every
+set has eight pins. The sets and their figures are listed below.
 
-| Pins high | Figure |
-|---|---|
-| en0 .. en7 (code 8 of the code loop) | code8_low_db |
-| en8 .. en15 | code8_high_db |
-| en0, en2, .., en14 | code8_even_db |
-| en4 .. en11 | code8_middle_db |
+| Pins high | Switch columns | Figure |
+|---|---|---|
+| en0..en3, en8..en11 | the strip's left half (0-3) | code8_left_db |
+| en4..en7, en12..en15 | the strip's right half (4-7) | code8_right_db |
+| en0, en1, en6..en9, en14, en15 | the outer column pairs (0, 1, 6, 7) | code8_outer_db |
+| en2..en5, en10..en13 | the inner column pairs (2-5) | code8_inner_db |
+
+The extraction that CI simulates holds capacitance only, so no DC drops along the rail there,
+and the spread shows the units' placement and coupling alone. The rail's DC drop is checked on
+an RC extraction outside the flow (section 8.5).
 
 Each of these runs starts from the const plot and must leave a plot of its own, since a failed
 `.ac` makes no plot and leaves the previous one current. A run without its own plot or without
@@ -314,6 +340,7 @@ same gain on the schematic. The bench's figures are listed below.
 | min_step_db | smallest G(N) - G(N-1), N = 2..16 |
 | step_err_db | largest \|G(N) - G(N-1) - 20log10(N/(N-1))\|, N = 4..16 |
 | code8_spread_db | largest minus smallest gain of code 8 over the four pin sets |
+| code8_left_db .. code8_inner_db | gain of code 8 from each pin set |
 | icore_ma | DC current into rfout at code 16 |
 
 The project row on code8_spread_db is judged on the nominal run at every corner. The mismatch
@@ -344,21 +371,29 @@ modulator's load and the isolation towards the PA are known while Erdix is off.
 The compression bench measures output power at 1.9 GHz and code 16 at the specification's
 compression drive, and the cascode's stress at that drive and at full swing, in four steps:
 
-1. An operating point without drive gives icore_ma and the DC of unit 0's x node (xk_v).
+1. An operating point without drive gives icore_ma, the DC of unit 0's x node (xk_v) and of
+   the replica's (xr), and the Vds and Vdsat of erdix_cgm's icas mirror device M6.
 2. An `.ac` at 1.9 GHz gives the small-signal gain G = 20log10(2|v(out)|/|Vs|) between the
    50 ohm source resistor and the 50 ohm load, as in the steps bench. A G outside 5-25 dB voids
    the run, because a failed G would set the drive near +4 dBm and pass the row.
 3. A transient drives a 1.9 GHz sine from the 50 ohm source at the available power
    D = 4 - G dBm (available power Vs_amp^2 / (8 x 50), with Vs_amp the open-circuit
    amplitude). The amplitude that was set is read back from the source. The run settles for
-   63 ns (120 periods at 1.9 GHz, 57 at 0.9 GHz, for the bias and Cc time constants), and the
+   32 ns (60 periods at 1.9 GHz, 29 at 0.9 GHz, for the bias and Cc time constants), and the
    fundamental is then taken over the next 24 whole periods (12.6 ns at 1.9 GHz) on a uniform
-   grid of T/64 by a DFT at the band's frequency.
-4. A second transient, with the same settling, window and checks, drives D + 14 dB. This
-   full-swing drive must lie at least 2 dB above the highest envelope peak at the model's EVM
-   point, which the model bench checks (row evm_peak, at most 12 dB above D). The output at D
-   lies about 5 dB below the output 1 dB point, so stress and peak Vds at D alone would
-   understate them (design review, finding D1).
+   grid of T/64 by a DFT at the band's frequency. Until the thick-oxide cascode the run settled
+   for 63 ns; at ss_cold and ff_cold in both bands the output moved by at most 0.004 dB and the
+   stress by 1.6 mV between the two, at half the time. Over the same window a probe device, a
+   copy of one half's CS whose gate and drain follow unit 0's half a through ideal controlled
+   sources, gives the CS's Vdsat at every time step (the extraction renumbers the array's own
+   devices), and xk_margin_v is the least of x_k less that Vdsat over the window.
+4. A second transient, with the same settling, window and checks, drives the full swing: the
+   larger of D + 14 dB and the rated input of `benches/fixture/rating.spice` (+8 dBm
+   available, the datasheet's absolute maximum), which is the larger at every corner. D + 14 dB
+   must lie at least 2 dB above the highest envelope peak at the model's EVM point, which the
+   model bench checks (row evm_peak, at most 12 dB above D). The output at D lies about 5 dB
+   below the output 1 dB point, so stress and peak Vds at D alone would understate them
+   (design review, findings D1 and V2).
 
 The bench uses no `meas`. Every figure is computed from vectors, so a failed analysis leaves a
 vector missing, which voids the run or fails an explicit check (a transient that stops early,
@@ -376,12 +411,15 @@ vectors. The figures are listed below.
 | drive_dbm | the compression drive D, the available input power |
 | d_vdg_rms_v | stress at D, the larger of the specification's sqrt(v^2/2 + (VDD - Vcas)^2) and the waveform RMS of v(rfout) - v(vcas) over the window (design review, finding m1) |
 | d_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at D |
-| fullswing_drive_dbm | the full-swing drive, D + 14 dB, from the amplitude read back |
+| fullswing_drive_dbm | the full-swing drive, the larger of D + 14 dB and the rated input, from the amplitude read back |
 | fullswing_pout_dbm | fundamental power into the 50 ohm load at full swing |
 | fullswing_vdg_rms_v | stress at full swing, defined as d_vdg_rms_v |
 | fullswing_vds_peak_v | largest drain-source voltage of unit 0's cascode over the window at full swing |
 | icore_ma | DC current into rfout at no drive |
 | xk_v | DC of unit 0's x node at no drive |
+| m6_margin_v | Vds of erdix_cgm's M6 (icas) less its Vdsat, at no drive |
+| xk_margin_v | least x_k less the CS's Vdsat over the window at D, unit 0, half a |
+| replica_x_diff_mv | \|x of the replica - x_k of unit 0\| at no drive |
 
 In the formula, v is the fundamental of rfout at the IP's pin and Vcas the DC of vcas over the
 window. Because the figures probe inside the array, the deck writes the IP's block instances at
@@ -484,6 +522,51 @@ Its figures are listed below. At the end of the run the tone gain reads 0.017 dB
 
 The run folder keeps `wake_gain_curve` (time after release, core current and tone gain every
 5 ns), from which `doc/plots.py` draws the wake-up plot of the datasheet.
+
+### 7.8 Mismatched load
+
+The vswr bench drives code 16 at the rated input (+8 dBm available, `benches/fixture/rating.spice`)
+into a 3:1 load at eight phases of its reflection, 45 degrees apart, in both bands (decks
+`benches/vswr.sp` and `benches/vswr_900.sp` over the shared `benches/analysis/vswr.spice`).
+The load replaces the board's 50 ohm: 150 ohm alone for 0 degrees, and for the other phases
+150 ohm behind an ideal lossless 50 ohm line of delay k T/16, which turns the reflection by
+-45 k degrees at the band's centre. The bench measures the reflection at the board's output
+from the fundamental voltage and current and stops when it lies more than 0.01 from 0.5 at its
+angle. The line carries rel = 10, because without it the line sets a breakpoint at every slope
+change of the tone and the run takes four times the steps.
+
+Each phase is one transient on a T/64 grid: 32 ns of settling, then a window of 12 periods.
+Against 63 ns and 24 periods the peaks moved by at most 1.1 mV and the power spread by
+0.007 dB at ff_cold, at half the time. The plan's coarser settling (T/16, with the grid forced
+to T/64 in the window by a source's corners) cost as much, because ngspice cuts the step to a
+tenth after every corner, and read the peaks up to 0.8 % high. The bench checks that the window
+holds at least 12 x 64 raw points and no step above T/64.
+
+Its figures are the peaks over the window and the eight phases of |v(a) - v(b)| on named pairs,
+the IP's labelled nets of both halves of units 0, 7, 8 and 15, and the output power:
+
+| Figure | Pair | Limit (project) |
+|---|---|---|
+| cs_gx_peak_v, cs_gs_peak_v, cs_xs_peak_v | thin CS: g-x, g-vss, x-vss | 1.95 V, the kit's model range for nfet_01v8 |
+| cas_gd_peak_v, cas_gs_peak_v | thick cascode: vcas-rfout, vcas-x | 5.0 V, the model range of 5.5 V less 0.5 V |
+| cas_ds_peak_v | thick cascode: rfout-x | 10.5 V, the model range of 11 V less 0.5 V |
+| pout_spread_db, pout_min_dbm, pout_max_dbm | power delivered to the load over the phases | reported |
+| drive_dbm, icore_ma | the drive read back, the core current at the operating point | core current 9.5-28 mA |
+
+Static CMOS (select switches, inverters, the pd gates) holds the supply by design and is not
+judged by this rule (design review, finding E4). The coupling capacitor Cc is a MIM rated to
+5 V and has no row. The rows run at tt, ff_cold and ff_hot, the corners where fast devices at
+1.98 V swing rfout most; `make vswr` runs ss_cold, ss_hot and tt_hot_lowres outside CI and
+prints their table (design review, finding E5). The CS gate peaks highest at ss_hot, which is
+one of those.
+
+### 7.9 Output admittance
+
+The rfout_cap bench feeds the IP alone, without a board, at code 16: rfout from the supply
+through 1 H, an AC current of 1 A into rfout, and `.ac` at 1.9 and 0.9 GHz. It prints the
+capacitance and conductance at rfout at both frequencies as reported rows, and the core current
+with a row like every other bench's. The boards' shunt Cp is the total that gives Rd = 100 ohm
+real at rfout less this capacitance at tt (sections 6 and 11.1).
 
 ## 8. Drawn core
 
@@ -855,18 +938,20 @@ vbias in about 80 ns, while icas takes longer to bring vcas up, so the replica's
 be starved, vbias would run to the rail, and the units would follow vcas up to twice their
 final current: 1.95 x at tt and 2.43 x at ff_cold after a 10 ns ramp (`doc/failures.md`, entry
 5.1). The interlock holds vbias at vss until vcas is nearly up. M7 feeds a quarter of a unit
-current into a copy of one finger of the casbias stack (Mdc over Mdt), whose gates sit on icas,
-the stack's own node. While vcas is low, the copy sinks less than that quarter, its drain h sits
-high, and Mh holds ibias at vss. The copy sinks the quarter about 0.1 V below vcas's final
-level, h falls to about 0.08 V, and Mh is off. The overshoot after a 10 ns ramp is then at most
-1.0001 x (run R2).
+current into one finger of each casbias stack device (Mdc over Mdt), whose gates sit on vcas.
+While vcas is low, the copy sinks less than that quarter, its drain h sits high, and Mh holds
+ibias at vss. With the thick-oxide stack of section 4, the stack's Mt carries icas as well as
+ishift, so the copy sinks the quarter 0.2-0.4 V below vcas's final level, where the cascodes
+already conduct, h falls, and Mh is off. The overshoot after a 10 ns ramp is at most 1.015 x
+(run R4). Before the thick-oxide cascode the copy sat on icas, then the stack's diode node, and
+released about 0.1 V below the final level.
 
 The devices added to erdix_cgm for the power-down mode are listed below.
 
 | Device | Size | Reason |
 |---|---|---|
-| M7 | pfet_01v8_lvt, 12/2 | a quarter of a unit current, about 10 uA, into the copy: it releases about 0.1 V below the stack's own level |
-| Mdc, Mdt | nfet_01v8, 0.6/0.15 and 0.42/0.18 | copy of one finger of the casbias stack Mc over Mt, gates on icas |
+| M7 | pfet_01v8_lvt, 12/2 | a quarter of a unit current, about 10 uA, into the copy: it releases 0.2-0.4 V below vcas's own level |
+| Mdc, Mdt | nfet_g5v0d10v5 0.42/0.5 and nfet_01v8 0.42/0.18 | one finger each of the casbias stack's Mc and Mt, gates on vcas |
 | Mh | nfet_01v8, 2/0.15 | sinks the whole ibias at about 0.1 V while h is high |
 | Mpu | pfet_01v8, 0.42/8 | pd's pull-up, 0.3-2 uA, weak at ff_hot |
 | Min, Mip | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | the block's own pd inverter |
@@ -884,18 +969,18 @@ is resistive and its output is matched on the board, so the board chooses the ba
 board (`benches/fixture/pa_load_900.spice`) has the parts of the 1.9 GHz board of section 6, and
 each inductor again has a series R = 2 pi f L / 20 at every frequency, now with f = 0.9 GHz.
 
-The drain capacitance of the extracted array was measured first, in a one-off deck outside the
-repository: the IP alone at code 16, its input on 50 ohm, rfout fed from vdd through 1 H and
-driven by an AC current. At 0.9 GHz rfout shows 0.50 pF at tt (0.48-0.51 pF over the six
-corners) in parallel with 0.81-2.09 mS of output conductance (1.21 mS at tt). The values below
-then give Rd = 100.0 ohm, real, at rfout at 0.9 GHz with the inductor losses and the array's
-0.50 pF counted; at 0.8 and 1.0 GHz the network shows 77 + j29 ohm and 93 - j43 ohm. With the
-array's own output conductance in parallel, the cascode drains see about 89 ohm at tt.
+The capacitance at rfout is measured by the rfout_cap bench (section 7.9): the IP alone at code
+16, its input on 50 ohm, rfout fed from vdd through 1 H and driven by an AC current. At 0.9 GHz
+the extracted array with the thick-oxide cascode shows 1.023 pF at tt (0.99-1.07 pF over the six
+corners), in parallel with 0.54-1.27 mS of output conductance (0.75 mS at tt). The values below
+then give Rd = 100.0 ohm, real, at rfout at 0.9 GHz with the inductor losses and the IP's
+1.023 pF counted: the network needs 4.141 pF in all at rfout. With the thin-oxide cascode the
+array showed 0.50 pF (a one-off deck of the same kind) and Cp was 3.64 pF.
 
 | Element | Value | Reason |
 |---|---|---|
 | Lch, Rch | 12.66 nH, 3.580 ohm | 71.6 ohm at 0.9 GHz, the 1.9 GHz choke's reactance; 57 mV at 16 mA, as at 1.9 GHz |
-| Cp | 3.64 pF | with the array's 0.50 pF, the shunt capacitance for 100 ohm at 0.9 GHz |
+| Cp | 3.118 pF | with the IP's 1.023 pF, the 4.141 pF for 100 ohm at 0.9 GHz |
 | Cblk | 1 uF | ideal DC block |
 | Lm, Rlm | 9.50 nH, 2.686 ohm | series L-match to 50 ohm, Q = 20 at 0.9 GHz |
 
