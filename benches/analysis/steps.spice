@@ -15,6 +15,7 @@ Rl      out   0     50
 Vsup    vsup  0     {vdd}
 Vens    ensrc 0     0
 .csparam vsupc = {vdd}
+.csparam mismatch = {MC_MM_SWITCH}
 
 Xdut    rfin  rfp   en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + pd vdd 0 erdix
@@ -63,16 +64,20 @@ let const.icore = 1000*i(v.xfix.vsrf)
 * ------------------------------------------------------------------------------------------
 * Unit k's select switch sits in column k%8 of the switch strip, where the vbias rail runs.
 * Each set holds eight units: the strip's left half, its right half, the outer column pairs
-* and the inner ones.
+* and the inner ones. Its row is judged on the nominal run, so a mismatch sample skips them.
 setplot const
 compose left   values 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0
 compose right  values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 compose outer  values 1 1 0 0 0 0 1 1 1 1 0 0 0 0 1 1
 compose inner  values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
 let g8 = vector(4)*0 - 1000
+let nsets = 4
+if mismatch > 0
+  let nsets = 0
+end
 
 let s = 0
-while s < 4
+while s < nsets
   setplot const
   if s = 0
     let pins = left
@@ -106,7 +111,7 @@ while s < 4
   destroy $acplot
   let s = s + 1
 end
-if vecmin(g8) < -999
+if (nsets > 0) and (vecmin(g8) < -999)
   echo "steps: a pin set of code 8 has no gain: stale result"
   quit 1
 end
@@ -142,13 +147,15 @@ echo "gain_db = $&gmax"
 echo "min_step_db = $&minstep"
 echo "step_err_db = $&maxerr"
 echo "icore_ma = $&icore"
-let g8left = g8[0]
-let g8right = g8[1]
-let g8outer = g8[2]
-let g8inner = g8[3]
-echo "code8_left_db = $&g8left"
-echo "code8_right_db = $&g8right"
-echo "code8_outer_db = $&g8outer"
-echo "code8_inner_db = $&g8inner"
-echo "code8_spread_db = $&spread"
+if nsets > 0
+  let g8left = g8[0]
+  let g8right = g8[1]
+  let g8outer = g8[2]
+  let g8inner = g8[3]
+  echo "code8_left_db = $&g8left"
+  echo "code8_right_db = $&g8right"
+  echo "code8_outer_db = $&g8outer"
+  echo "code8_inner_db = $&g8inner"
+  echo "code8_spread_db = $&spread"
+end
 .endc
