@@ -100,6 +100,7 @@ crossings: layout
 # The sign-off judges the vswr rows at tt, ff_cold and ff_hot. The table is printed even when
 # a run is voided, and the target then fails with signoff's own exit status.
 vswr: layout
+	@rm -rf build/vswr
 	@signoff sim $(CONFIG) vswr vswr_900 --corner ss_cold,ss_hot,tt_hot_lowres --samples 0 \
 	  --out build/vswr -j 3; status=$$?; \
 	  echo; echo "Mismatched load at ss_cold, ss_hot and tt_hot_lowres:"; \

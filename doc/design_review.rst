@@ -21,8 +21,14 @@ signoff/erdix_array.toml`` of the same commit, and X6 from ``make crossings`` of
 commit. The plan of the second band near 900 MHz was reviewed before it was built, and its
 case (B1) with the review's corrected budgets closes the table. Results marked R3 come from
 ``signoff run signoff/erdix.toml --only spec`` of 2026-12-21 at commit b11a34c, and X8 from
-``make crossings`` of the same commit. The table lists each case in the order of the reviews,
-with two rows for the drawn core and the crossings before the fourth review's.
+``make crossings`` of the same commit. The repaired core was reviewed once more, and its
+reliability plan (the thick-oxide cascode, the rated input and the mismatched load) before it
+was built; their cases (V1-V4, E1-E5) close the table. Results marked R5 come from ``make
+test`` of 2026-12-21 at commit 4b707cc, which signs off ``signoff/erdix.toml`` and
+``signoff/erdix_array.toml``; VS1, RC1 and X9 come from ``make vswr``, ``make rc`` and ``make
+crossings`` at commit 03598dc, which differs from 4b707cc in no simulated figure. The table
+lists each case in the order of the reviews, with two rows for the drawn core and the
+crossings before the fourth review's.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +316,7 @@ with two rows for the drawn core and the crossings before the fourth review's.
        separate wake_gain bench, whose tone stops 1.2 us after release, with the final gain
        from ``.ac``; no fault reruns it.
      - R2: powerdown about 1.3 CPU-minutes a corner, wake_gain about 6-7. CI's wall and CPU
-       time are given in the issue's closing note.
+       time are measured at every landing.
    * - P4. A receiver-based EVM reference cannot meet its own check. The test signal's
        shaping filter spans about four symbols against the cyclic prefix, so after CP removal
        and per-subcarrier equalisation it is 5.31 % from the ideal QPSK points.
@@ -340,5 +346,94 @@ with two rows for the drawn core and the crossings before the fourth review's.
        900 MHz choke keeps the 1.9 GHz choke's 71.6 ohm (57 mV at 16 mA). The 900 MHz benches
        cost about 27 CPU-minutes against the plan's 25, and the faults check judges
        mirror_slip on aclr1_900, which saves about as much (``doc/design.md``, section 11.4).
-     - R3: model_900 about 1.9 CPU-minutes a corner; CI's wall and CPU time are given in the
-       issue's closing note.
+     - R3: model_900 about 1.9 CPU-minutes a corner; CI's wall and CPU time are measured at
+       every landing.
+   * - V1. The pin-spread row could not see the fault it guards. Its four pin sets held every
+       column pair twice, so ibias moved back to the rail's far end would read the same
+       0.04 dB, and a capacitance-only extraction carries no DC drop along the rail anyway.
+     - Serious
+     - The code-8 pin sets are split by switch position: the switch strip's left half against
+       its right half, the outer column pairs against the inner. The row's text says what a
+       capacitance-only extraction can see. The rail's DC drop is checked on an RC extraction
+       outside the flow by ``make rc``, which prints the largest offset of any s node from the
+       replica's gate.
+     - Steps benches (R5): code-8 spread at most 0.002 dB at 1.9 GHz and 0.005 dB at 0.9 GHz
+       (limit 0.1 dB). RC check (RC1): every s node within 0.1 uV of the replica's gate.
+   * - V2. No absolute-maximum input. The stress row rested on a drive that nothing bounded; at
+       D + 23 dB the thin cascode's RMS stress reached 1.78 V at ff_cold and still rose.
+     - Serious
+     - An absolute-maximum ratings table in the datasheet (section 3.1): +8 dBm of available
+       RF input, the supply and the pin voltages, each with its reason. The compression
+       bench's full swing is the larger of D + 14 dB and that rated input, which is the
+       larger at every corner, so the locked stress row is judged at the rated input.
+     - Compression benches (R5): full swing +8 dBm at every corner, RMS stress 1.55 V at most
+       (ff_cold, both bands; limit 1.8 V).
+   * - V3. Into a mismatched load the stress row failed at full swing: 1.84 V at 1.9 GHz and
+       1.835 V at 0.9 GHz into 3:1 at ff_cold, with the drain swinging from about 0 V to twice
+       the supply on a thin-oxide cascode.
+     - Serious
+     - The thick-oxide cascode (V4) and a bench of code 16 at the rated input into 3:1 at eight
+       phases, both bands, whose project rows judge the instantaneous voltages on named pairs
+       against the kit's model ranges (finding E4). Its rows run at tt, ff_cold and ff_hot in
+       the sign-off and the other corners in ``make vswr``. The locked RMS row keeps its own
+       case, 50 ohm at the rated input.
+     - vswr benches (R5, VS1): thin CS peaks at most 1.66 V (ss_hot, 0.9 GHz; limit 1.95 V),
+       thick cascode gate-drain 3.14 V and drain-source 3.97 V (ff_cold, 1.9 GHz; limits 5.0 V
+       and 10.5 V), output power spread 2.2-3.6 dB over the phases.
+   * - V4. Peak voltages on the thin-oxide cascode: 3.45 V drain-source and 2.84 V drain-gate at
+       full swing on the schematic, against a 1.95 V model range.
+     - Serious
+     - Every copy of the cascode is the thick-oxide nfet_g5v0d10v5 at L = 0.5 um: 48 um a
+       half-cell in two 24 um fingers, the replica 32 um, the casbias stack's diode and the
+       interlock's copy. Cc grew to 163 fF and every half-cell carries its own vcas MIM, so
+       the gain rose rather than fell; the boards' Cp was derived again from the IP's measured
+       capacitance at rfout (bench rfout_cap).
+     - R5: every locked and project row met at every corner, both bands, with the array drawn
+       and extracted; gain 13.18 dB worst at 1.9 GHz (ff_hot), peak cascode drain-source
+       voltage 3.37 V at the rated input into 50 ohm (ff_cold).
+   * - E1. At 1.62 V the thick cascode leaves the icas source no room: vcas must sit 1.45-1.6 V,
+       and erdix_cgm's uncascoded M6 keeps 0.09-0.18 V of Vds, out of saturation.
+     - Serious
+     - M6's Vdsat is the PMOS mirror's (0.17-0.35 V), so a wider or longer M6 could not help
+       (``doc/failures.md``, entry 6.1). icas now enters the casbias stack between its diode
+       and its triode CS replica, at 0.24-0.49 V, and a new mirror device M8 in triode feeds
+       the diode (ishift); its current falls as vcas nears vdd, which keeps vcas below the
+       rail. Project rows at every corner and at ff_hot with 1.62 V: M6's Vds above its
+       Vdsat, and x_k above the CS's Vdsat over the RF cycle at the compression drive.
+     - Compression benches (R5): M6 0.80-1.50 V above its Vdsat; x_k at least 0.056 V above
+       the CS's Vdsat (tt_hot_lowres); output at the compression drive +3.53 dBm or more at
+       the four 1.62 V corners in both bands.
+   * - E2. Compression at the 1.62 V corners rests on the cascode's width: 16 and 24 um a half
+       fail, 32 um fails at tt_hot_lowres.
+     - Serious
+     - 48 um a half-cell. The margin at every 1.62 V corner, both bands, is stated in
+       ``doc/design.md``, section 12.3.
+     - Compression benches (R5): +3.54, +3.57, +3.59 and +3.66 dBm at 1.9 GHz and +3.53,
+       +3.59, +3.60 and +3.67 dBm at 0.9 GHz at ss_cold, ss_hot, tt_hot_lowres and ff_hot with
+       1.62 V (limit +3 dBm).
+   * - E3. Two copies of the cascode would stay thin: the replica's cascode and the interlock's
+       copy of the stack. A thin replica puts its x 0.15-0.18 V above the units'.
+     - Serious
+     - Both are thick. The replica's cascode runs at 3/4 of the units' density (32 um in two
+       16 um fingers), because its drain is vbias and it has only 0.3-0.5 V of Vds; one unit
+       finger put its x 16-57 mV below the units' (``doc/failures.md``, entry 6.2). A project
+       row holds the replica's x within 20 mV of a unit's at every corner.
+     - Compression benches (R5): at most 14.9 mV (tt_hot_lowres).
+   * - E4. A thin-oxide limit of 1.95 V fails by DC at 1.98 V: every select switch, inverter
+       and pd gate holds the supply across its oxide.
+     - Minor
+     - The peak rule judges the RF excursion on named, labelled pairs (the CS's g-x, g-vss and
+       x-vss; the cascode's gate-drain, gate-source and drain-source) against the model ranges;
+       static CMOS is judged against the specification's 1.98 V, and Cc, a MIM rated to 5 V,
+       is left out.
+     - vswr benches (R5): the rows and their texts; datasheet, section 3.1.
+   * - E5. The 3:1 bench's time: 16 settled transients a corner.
+     - Minor
+     - All phases at tt, ff_cold and ff_hot in the sign-off, the other corners in ``make vswr``,
+       whose results are recorded. Settling at T/16 with T/64 in the window only cost as much as
+       T/64 throughout, because ngspice cuts its step after every forced corner
+       (``doc/failures.md``, entry 6.7), so the bench runs T/64 throughout with 32 ns of
+       settling and a 12-period window. The cascode is drawn in two wide fingers a half-cell.
+     - R5: vswr 329 CPU-s and vswr_900 191 CPU-s a corner; CI's wall and CPU time are
+       measured at every landing (``doc/design.md``, section 12.7).
+

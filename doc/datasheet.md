@@ -11,40 +11,44 @@ about 47 ohm. Its output is the open cascode drain, fed and matched to 50 ohm on
 a choke, a shunt capacitor and a series inductor. The board chooses the band: the same die
 covers 1.7-2.1 GHz on the 1.9 GHz board and 0.8-1.0 GHz on the 900 MHz board (section 6).
 A constant-gm beta multiplier biases the
-segments through a replica mirror, and a replica stack sets the cascode gate voltage. Every
-cascode gate stays biased at every code, so off segments see the same stress as on segments.
+segments through a replica mirror, and a replica stack sets the cascode gate voltage. The
+common-source devices are thin-oxide nfet_01v8 and the cascodes thick-oxide nfet_g5v0d10v5, so
+the drain's peaks at full swing and into a mismatched load stay within the devices' model
+ranges (sections 3.1, 4.4 and 4.7). Every cascode gate stays biased at every code, so off
+segments see the same stress as on segments.
 
 ```
  vdd ───────┬──────────────────────────────────────────────────┐
             │                                                  │ choke Lch (board)
   erdix_cgm ┤ ibias ─► replica mirror ─ vbias ───────────┐     │
-    ▲       │ icas ──► erdix_casbias ── vcas ───────┐    │     │
+    ▲       │ icas, ishift ─► erdix_casbias ─ vcas ─┐    │     │
  pd ┴──────────────────────┘                        ▼    ▼     │
  rfin ──┬──────────────────────────────────►  erdix_array ─────┴── rfout ── board: Cp, DC block,
         │                                   16 x erdix_unit                 Lm, 50 ohm load
    erdix_term                               en0 .. en15 (drawn core)
 ```
 
-The main figures at the typical corner are given below for each board (runs R2 and R3 of
-section 4.1). Each is marked by its source: extracted (the array simulated from its Magic
+The main figures at the typical corner are given below for each board (run R5 of section
+4.1). Each is marked by its source: extracted (the array simulated from its Magic
 extraction, capacitance only, with the termination and both bias blocks as schematics), or
 model (the Python model of section 4.5, fitted to extracted-array sweeps at the same corner).
 A dash marks a figure that does not depend on the board and was run on the 1.9 GHz board only.
 
 | Parameter | 1.9 GHz board, tt | 900 MHz board, tt | Source |
 |---|---|---|---|
-| Power gain at the band's centre, code 16 | 14.0 dB | 14.2 dB | extracted |
-| Gain steps | 16, monotonic, each within 0.08 dB of 20log10(N/(N-1)) for N = 4..16 | 16, monotonic, each within 0.07 dB | extracted |
-| Output power at the compression drive (4 dBm - gain) | +3.8 dBm | +3.9 dBm | extracted |
-| Cascode RMS drain-gate stress at full swing | 1.38 V | 1.39 V | extracted |
-| Output 1 dB compression point, code 16 | +9.3 dBm | +9.4 dBm | model (from the sweep) |
-| ACLR1, 12-tone NB-IoT uplink, 6 dB below the 1 dB point | -44.7 dBc | -45.1 dBc | model |
-| EVM, 3 dB below the 1 dB point | 2.9 % (the test signal's own floor against ideal QPSK is 5.4 %) | 3.0 % | model |
-| S11 over the input band, worst code | -11.0 dB (1.7-2.1 GHz) | -16.3 dB (0.8-1.0 GHz) | extracted |
-| Supply power, no drive | 30.1 mW | - | extracted |
-| Off current, pd high | 0.014 uA | - | extracted |
-| Wake-up, pd low to the core current within 1 % | 311 ns | - | extracted |
-| Drawn array area (without the bias blocks and termination) | 24,451 um2 (157.9 x 154.9 um) | - | layout |
+| Power gain at the band's centre, code 16 | 14.4 dB | 14.6 dB | extracted |
+| Gain steps | 16, monotonic, each within 0.06 dB of 20log10(N/(N-1)) for N = 4..16 | 16, monotonic, each within 0.05 dB | extracted |
+| Output power at the compression drive (4 dBm - gain) | +3.8 dBm | +3.8 dBm | extracted |
+| Cascode RMS drain-gate stress at the rated input (+8 dBm) | 1.33 V | 1.34 V | extracted |
+| Rated RF input (absolute maximum, any load up to 3:1) | +8 dBm | +8 dBm | extracted |
+| Output 1 dB compression point, code 16 | +8.6 dBm | +8.7 dBm | model (from the sweep) |
+| ACLR1, 12-tone NB-IoT uplink, 6 dB below the 1 dB point | -43.4 dBc | -44.2 dBc | model |
+| EVM, 3 dB below the 1 dB point | 2.9 % (the test signal's own floor against ideal QPSK is 5.4 %) | 2.9 % | model |
+| S11 over the input band, worst code | -10.7 dB (1.7-2.1 GHz) | -15.9 dB (0.8-1.0 GHz) | extracted |
+| Supply power, no drive | 29.6 mW | - | extracted |
+| Off current, pd high | 0.024 uA | - | extracted |
+| Wake-up, pd low to the core current within 1 % | 345 ns | - | extracted |
+| Drawn array area (without the bias blocks and termination) | 37,767 um2 (157.9 x 239.2 um) | - | layout |
 
 ## 2. Pins
 
@@ -53,7 +57,7 @@ The top subcircuit `erdix` (`spice/erdix.spice`) has the pins below.
 | Pin | Type | Function |
 |---|---|---|
 | rfin | RF input | from a 50 ohm source, 1.7-2.1 GHz or 0.8-1.0 GHz as the board sets; DC at 0 V through the on-chip termination |
-| rfout | RF output | shared cascode drain; DC through the board's choke, 24.6 mA at most |
+| rfout | RF output | shared drain of the thick-oxide cascodes; DC through the board's choke, 23.6 mA at most |
 | en0 .. en15 | digital inputs, static | segment enables, 1.8 V CMOS; code N is any N pins high |
 | pd | digital input | power-down, 1.8 V CMOS, high = off; an open pin reads high (weak pull-up, 0.3-2 uA while driven low) |
 | vdd | supply | 1.62-1.98 V |
@@ -63,9 +67,12 @@ Erdix contains no logic. Each enable pin drives one segment directly, through th
 inverter and select switch, and pd drives one small inverter inside each bias block. Every segment is drawn as two halves placed point-symmetric about
 the centre of the array, so every segment, and every set of N segments, has its centroid at the
 centre, and every segment's gate bias comes from one rail that carries no DC. Any N pins high
-therefore give the gain of code N, and no decoder is needed. Code 8 from four pin sets (en0..en7,
-en8..en15, the even pins, en4..en11) gives gains within 0.045 dB of each other at every corner
-(limit 0.1 dB, run R2). The pins are static: the gain is set while no signal is sent.
+therefore give the gain of code N, and no decoder is needed. Code 8 from four pin sets split by
+the position of the segments' switches along the bias rail (the strip's left and right halves,
+its outer and inner column pairs) gives gains within 0.002 dB of each other at every corner
+(limit 0.1 dB, run R5). That extraction holds capacitance only, so it shows no drop along the
+rail; an RC extraction (run RC1) puts every segment's switched bias within 0.1 uV of the
+replica's gate. The pins are static: the gain is set while no signal is sent.
 
 ## 3. Ratings and operating conditions
 
@@ -76,7 +83,16 @@ conditions of section 3.2. Each rating gives its reason. The rated RF input is t
 compression bench's full swing (section 4.4) and of the mismatched-load bench (section 4.7), so
 the stress rows hold at every drive that the datasheet allows.
 
-RATINGSTABLE
+| Parameter | Min | Max | Unit | Reason |
+|---|---|---|---|---|
+| Supply vdd to vss | 0 | 1.98 | V | the select switches, enable inverters, pd gates and bias mirrors hold the whole supply across thin oxide, so no rating lies above the operating range; below 0 V the n-wells and the substrate conduct |
+| Available RF input at rfin, 50 ohm source, any code | | +8 | dBm | at +8 dBm, code 16, into 50 ohm and into a 3:1 load at any phase, the thin CS devices stay within 1.66 V peak (their model range is 1.95 V), the thick cascodes within 3.14 V gate-drain and 3.97 V drain-source (ranges 5.5 V and 11 V), and the cascode's RMS drain-gate stress is at most 1.55 V (limit 1.8 V), runs R5 and VS1 |
+| Load VSWR at the rated input | | 3:1 | | any phase, both bands (section 4.7) |
+| rfin, DC | 0 | 0 | V | the termination holds rfin at 0 V through 47 ohm, so rfin is fed by AC coupling; the CS gates see it through Cc, a MIM rated to 5 V |
+| rfout, instantaneous | 0 | 6.4 | V | only the thick cascodes' drains reach rfout; their gate-drain rule of 5.0 V above vcas (1.41 V at least) gives 6.4 V; into 3:1 at the rated input rfout reaches about 4.0 V |
+| rfout, DC | | vdd | V | fed from vdd through the board's choke |
+| en0 .. en15, pd | 0 | vdd | V | inputs of thin-oxide CMOS gates |
+| Temperature | -40 | 110 | C | the range over which Erdix is simulated |
 
 ### 3.2 Operating conditions
 
@@ -93,13 +109,16 @@ The driver is specified over the ranges below.
 The output network below sits on the board and is part of every figure. Its values set the
 band; each inductor is modelled with a Q of 20 at its band's centre (series R = 2 pi f L / 20
 at every frequency, DC drop included). Both boards present Rd = 100 ohm at rfout at their
-centre frequency with the extracted array's drain capacitance counted
-(`benches/fixture/pa_load.spice` and `benches/fixture/pa_load_900.spice`).
+centre frequency with the IP's own capacitance at rfout counted (`benches/fixture/pa_load.spice`
+and `benches/fixture/pa_load_900.spice`). The rfout_cap bench measures that capacitance on the
+extracted array, the IP alone at code 16: 1.024 pF at 1.9 GHz and 1.021 pF at 0.9 GHz at tt,
+0.99-1.06 pF over the corners (run R5). Cp is the total that the network needs at rfout (1.961 pF
+and 4.141 pF) less the IP's part.
 
 | Part | 1.9 GHz board | 900 MHz board | Connection |
 |---|---|---|---|
 | Lch | 6 nH, 3.58 ohm series | 12.66 nH, 3.58 ohm series | vdd to rfout (choke) |
-| Cp | 1.5 pF | 3.64 pF | rfout to ground |
+| Cp | 0.935 pF | 3.118 pF | rfout to ground |
 | Cblk | 1 uF | 1 uF | rfout to Lm (DC block) |
 | Lm | 4.5 nH, 2.69 ohm series | 9.50 nH, 2.69 ohm series | Cblk to the 50 ohm load |
 
@@ -121,104 +140,113 @@ headroom with a high constant-gm current.
 ### 4.1 Runs
 
 Every figure of this section names the run that made it. The runs are listed below. In all of
-them the array `erdix_array` is simulated from its Magic extraction (capacitance only) and
-erdix_term, erdix_cgm and erdix_casbias from their SPICE netlists, with the board of section 3.
-signoff labels these rows "on the schematic" because three of the four blocks are schematic.
+them the array `erdix_array` is simulated from its Magic extraction (capacitance only, except run
+RC1) and erdix_term, erdix_cgm and erdix_casbias from their SPICE netlists, with the board of
+section 3. signoff labels these rows "on the schematic" because three of the four blocks are
+schematic.
 
 | Run | Command | Date |
 |---|---|---|
-| R2 | `signoff run signoff/erdix.toml --only spec`, at commit 1d093dc | 2026-12-21 |
-| S5 | `signoff run signoff/erdix_array.toml`, at commit 1d093dc | 2026-12-21 |
-| X6 | `make crossings`, 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`), at commit 1d093dc | 2026-12-21 |
-| R3 | `signoff run signoff/erdix.toml --only spec`, at commit b11a34c, with the 900 MHz benches | 2026-12-21 |
-| X8 | `make crossings` with the 900 MHz steps and sparam benches, at commit b11a34c | 2026-12-21 |
+| R5 | `make test` at commit 4b707cc: `signoff run` on `signoff/erdix.toml` (spec, lock and faults) and on `signoff/erdix_array.toml` | 2026-12-21 |
+| VS1 | `make vswr` at commit 03598dc: the mismatched-load benches at ss_cold, ss_hot and tt_hot_lowres | 2026-12-21 |
+| RC1 | `make rc` at commit 03598dc: the array extracted with resistance, at tt | 2026-12-21 |
+| X9 | `make crossings` at commit 03598dc: 18 crossings of the ranges, outside the sign-off (`doc/crossings.md`) | 2026-12-21 |
 
-Run R3 adds the benches of the 900 MHz band (section 6) and runs the 1.9 GHz decks as band
-wrappers over shared analyses. It repeats every row of this section and of section 5, and each
-of their worst figures that `README.md` gives for run R2 is the same in R3, with its corner.
-The tables of sections 4 and 5 are run R2's; those of section 6 are run R3's.
+Commit 03598dc differs from 4b707cc only in the steps bench, whose mismatch samples no longer
+run the code-8 pin sets (a row judged on the nominal run), and in the order of the project's
+rows; no figure of run R5 depends on either. The figures of the thin-oxide cascode that this
+datasheet compares with come from run R3 (`signoff run signoff/erdix.toml --only spec` at commit
+b11a34c, 2026-12-21).
 
 ### 4.2 Gain and steps
 
 Gain is |S21|^2 at 1.9 GHz between the 50 ohm source and load. The table gives it for codes
 16, 8, 4 and 1 at each corner, with the smallest step, the largest step error
-|G(N) - G(N-1) - 20log10(N/(N-1))| over N = 4..16 and the spread of code 8 over four pin sets
-(run R2, extracted).
+|G(N) - G(N-1) - 20log10(N/(N-1))| over N = 4..16 and the spread of code 8 over the four pin
+sets of section 2 (run R5, extracted).
 
 | Corner | Code 16 (dB) | Code 8 (dB) | Code 4 (dB) | Code 1 (dB) | Smallest step (dB) | Largest step error (dB) | Code 8 pin spread (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.96 | 8.50 | 2.75 | -9.10 | 0.493 | 0.073 | 0.039 |
-| ss_cold | 14.24 | 8.63 | 2.80 | -9.10 | 0.510 | 0.053 | 0.035 |
-| ss_hot | 14.38 | 8.76 | 2.93 | -8.97 | 0.511 | 0.053 | 0.033 |
-| ff_cold | 14.28 | 9.02 | 3.40 | -8.35 | 0.470 | 0.105 | 0.043 |
-| ff_hot | 12.62 | 7.50 | 1.94 | -9.76 | 0.452 | 0.120 | 0.036 |
-| tt_hot_lowres | 13.39 | 8.06 | 2.38 | -9.43 | 0.476 | 0.090 | 0.045 |
+| tt | 14.38 | 8.74 | 2.92 | -8.94 | 0.514 | 0.054 | 0.001 |
+| ss_cold | 14.50 | 8.76 | 2.89 | -9.01 | 0.526 | 0.041 | 0.001 |
+| ss_hot | 14.21 | 8.55 | 2.71 | -9.14 | 0.517 | 0.052 | 0.001 |
+| ff_cold | 14.46 | 9.02 | 3.30 | -8.49 | 0.491 | 0.081 | 0.002 |
+| ff_hot | 13.18 | 7.78 | 2.07 | -9.70 | 0.486 | 0.085 | 0.001 |
+| tt_hot_lowres | 13.39 | 7.96 | 2.23 | -9.57 | 0.488 | 0.078 | 0.002 |
 | Limit | >= 10 | | | | >= 0 | <= 0.5 | <= 0.1 (project) |
 
-Over 30 fixed-seed mismatch samples at each of the five locked corners (150 in all, run R2),
-the smallest step is 0.446 dB and the largest step error 0.135 dB, untrimmed. Code 1 lies 0.7
-to 1.7 dB above 20log10(1/16) from code 16. The step rows start at N = 4 and do not cover
-codes 1 to 3. In the pin-set spread, en0..en7 give the most gain and en8..en15 the least at
-every corner. The schematic gives the four sets the same gain, so the spread comes from the
-drawn wiring: units 0 to 7 have their halves in the outer rows and units 8 to 15 in the inner
-rows.
+Over 30 fixed-seed mismatch samples at each of the five locked corners (150 in all, run R5),
+the smallest step is 0.482 dB and the largest step error 0.118 dB, untrimmed. Code 1 lies 0.6
+to 1.2 dB above 20log10(1/16) from code 16. The step rows start at N = 4 and do not cover
+codes 1 to 3. The pin sets are split by switch position, and on the capacitance-only extraction
+they give the same gain within 0.002 dB; the thin-cascode core's sets (en0..en7 against
+en8..en15, the halves of its inner and outer rows) differed by up to 0.045 dB (run R3).
+Against the thin-oxide cascode (run R3) the gain at code 16 is 0.42 dB higher at tt and
+0.56 dB higher at ff_hot, the worst corner.
 
 ![Gain per code](gain_codes.png)
 
 ### 4.3 Input match and stability
 
 The table gives the worst S11 over 1.7-2.1 GHz and the worst Rollett K and |delta| over
-0.1-6 GHz, each over all 16 codes (run R2, extracted).
+0.1-6 GHz, each over all 16 codes (run R5, extracted).
 
 | Corner | S11 (dB) | K | \|delta\| |
 |---|---|---|---|
-| tt | -10.99 | 3.99 | 0.550 |
-| ss_cold | -10.95 | 3.48 | 0.570 |
-| ss_hot | -10.61 | 3.19 | 0.588 |
-| ff_cold | -10.62 | 5.35 | 0.521 |
-| ff_hot | -11.13 | 5.79 | 0.534 |
-| tt_hot_lowres | -11.04 | 4.61 | 0.534 |
+| tt | -10.68 | 3.98 | 0.573 |
+| ss_cold | -10.64 | 3.58 | 0.590 |
+| ss_hot | -10.35 | 3.62 | 0.606 |
+| ff_cold | -10.23 | 5.21 | 0.551 |
+| ff_hot | -10.73 | 5.51 | 0.561 |
+| tt_hot_lowres | -10.74 | 5.23 | 0.560 |
 | Limit | <= -8 | > 1 | < 1 |
 
-S11 is about 0.5 dB worse than on the core before the vcas decoupling was drawn in it (-11.58 dB
-at tt, run M3 of 2026-12-20), because the wider vcas lines run closer to the rfin lines and the
-larger coupling capacitors add input capacitance (369 fF of wiring on rfin against 317 fF).
+S11 is 0.3-0.4 dB worse than with the thin-oxide cascode (-10.99 dB at tt, run R3), because the
+larger coupling capacitors and the taller half-cells add input capacitance (471 fF of wiring on
+rfin against 369 fF). K is lowest at code 16 near the gain peak.
 
 ![S11 and K at tt](sparam.png)
 
 ### 4.4 Compression, stress and supply
 
 The compression row drives a 1.9 GHz tone at an available power D of 4 dBm minus that corner's
-small-signal gain, at code 16. The same bench then drives D + 14 dB, a full swing at least 2 dB
-above the highest envelope peak that the model's EVM point reaches (at most D + 11.2 dB,
-section 4.5). The table gives the output power at both drives, the cascode's RMS drain-gate
-stress sqrt(v^2/2 + (vdd - vcas)^2) (or the waveform RMS, if larger), its peak drain-source
-voltage, and the DC core current into rfout (run R2, extracted). The stress row's figure is the
-larger of the two drives, which is always the full swing.
+small-signal gain, at code 16. The same bench then drives the full swing, the larger of D + 14 dB
+and the rated input of section 3.1, which is the rated +8 dBm at every corner. D + 14 dB lies at
+least 2 dB above the highest envelope peak that the model's EVM point reaches (at most
+D + 10.5 dB, section 4.5). The table gives the output power at both drives, the cascode's RMS
+drain-gate stress sqrt(v^2/2 + (vdd - vcas)^2) (or the waveform RMS, if larger), its peak
+drain-source voltage, the smallest margin of x_k above the CS's Vdsat over the RF cycle at D,
+and the DC core current into rfout (run R5, extracted). The stress row's figure is the larger
+of the two drives, which is always the full swing.
 
-| Corner | D (dBm) | Output at D (dBm) | Stress at D (V) | Full swing (dBm) | Output at full swing (dBm) | Stress at full swing (V) | Peak Vds at D (V) | Peak Vds at full swing (V) | Core current (mA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -9.96 | +3.85 | 0.73 | +4.04 | +11.62 | 1.38 | 1.97 | 2.84 | 16.3 |
-| ss_cold | -10.24 | +3.62 | 0.64 | +3.76 | +10.36 | 1.17 | 1.89 | 2.56 | 11.5 |
-| ss_hot | -10.38 | +3.76 | 0.57 | +3.62 | +10.52 | 1.16 | 1.74 | 2.40 | 16.3 |
-| ff_cold | -10.28 | +3.83 | 0.93 | +3.72 | +12.55 | 1.62 | 2.20 | 3.28 | 17.1 |
-| ff_hot | -8.62 | +3.88 | 0.78 | +5.38 | +12.43 | 1.52 | 1.98 | 3.01 | 24.6 |
-| tt_hot_lowres | -9.39 | +3.81 | 0.57 | +4.61 | +10.90 | 1.20 | 1.69 | 2.45 | 24.3 |
-| Limit | | >= +3 | | | | <= 1.8 | | reported | |
+| Corner | D (dBm) | Output at D (dBm) | Stress at D (V) | Full swing (dBm) | Output at full swing (dBm) | Stress at full swing (V) | Peak Vds at D (V) | Peak Vds at full swing (V) | x_k above the CS's Vdsat at D (V) | Core current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -10.38 | +3.78 | 0.59 | +8.00 | +11.74 | 1.33 | 1.98 | 2.92 | 0.137 | 15.9 |
+| ss_cold | -10.50 | +3.54 | 0.54 | +8.00 | +10.45 | 1.14 | 1.92 | 2.67 | 0.059 | 11.3 |
+| ss_hot | -10.21 | +3.57 | 0.52 | +8.00 | +10.35 | 1.11 | 1.78 | 2.44 | 0.065 | 16.0 |
+| ff_cold | -10.46 | +3.83 | 0.77 | +8.00 | +12.60 | 1.55 | 2.24 | 3.37 | 0.133 | 16.3 |
+| ff_hot | -9.18 | +3.86 | 0.61 | +8.00 | +12.57 | 1.47 | 1.98 | 3.03 | 0.213 | 23.4 |
+| tt_hot_lowres | -9.39 | +3.59 | 0.51 | +8.00 | +10.70 | 1.16 | 1.75 | 2.45 | 0.057 | 23.6 |
+| Limit | | >= +3 | | | | <= 1.8 | | reported | >= 0 (project) | |
 
-At full swing the cascode's drain rises 2.4 to 3.3 V above its source at the peaks of each RF
-cycle, and 1.7 to 2.2 V even at the compression drive. The cascode is an nfet_01v8, a 1.8 V
-device, so these peaks lie well above its rating. The specification binds the RMS drain-gate
-stress, which stays within 1.8 V at every corner (1.62 V at ff_cold), and only reports the
-peak. The hot-carrier and oxide lifetime under these peaks has not been assessed. It must be,
-against the duty cycle of the transmitter, before the design is released, or the cascode must
-move to a thick-oxide device.
+The cascode is the thick-oxide nfet_g5v0d10v5, whose model range is 5.5 V at the gate and 11 V
+at the drain, so its peak drain-source voltage at the rated input (at most 3.37 V, ff_cold) and
+into a 3:1 load (section 4.7) lies well inside it. The thin-oxide cascode of run R3 reached
+3.28 V against a 1.95 V range at D + 14 dB. The locked RMS row holds at the rated input with
+0.25 V to spare.
 
-At ff_hot with vdd at 1.62 V the output at D is +3.81 dBm (run R2). Supply power with all
-segments on and no drive is 30.1 mW at tt (limit 42 mW). After a VDD ramp of 10 ns or 10 us,
-and after the beta multiplier is held at zero current and released, the bias starts at every
-corner (lowest core current 11.5 mA at ss_cold, limit 9.5 mA), and it settles from a current
-kick in 122-163 ns (limit 300 ns, run R2).
+Compression at 1.62 V leaves the most margin where the thick cascode needs it: at the four
+1.62 V corners the output at D is +3.54 dBm (ss_cold), +3.57 dBm (ss_hot), +3.59 dBm
+(tt_hot_lowres) and +3.66 dBm (ff_hot at 1.62 V, project row), each 0.54-0.66 dB above the
+limit (run R5). The thin-oxide cascode gave +3.62, +3.76, +3.81 and +3.81 dBm (run R3). The
+cascode bias keeps erdix_cgm's icas mirror device 0.80-1.50 V above its Vdsat and the
+replica's x within 15 mV of the units' at every corner (project rows, `doc/design.md`,
+section 4).
+
+Supply power with all segments on and no drive is 29.6 mW at tt (limit 42 mW). After a VDD ramp
+of 10 ns or 10 us, and after the beta multiplier is held at zero current and released, the
+bias starts at every corner (lowest core current 11.3 mA at ss_cold, limit 9.5 mA), and it
+settles from a current kick in 137-196 ns (limit 300 ns, run R5).
 
 ### 4.5 Linearity (model)
 
@@ -229,17 +257,17 @@ QPSK, DFT-spread, pulse-shaped so that its own ACLR1 is -106.5 dBc. Its PAPR at 
 point is 6.58 dB. ACLR1 is the power in the 180 kHz channel 200 kHz from the carrier over that
 in the 180 kHz main channel, the worse side. Each operating point is set by the average
 output relative to that corner's own output 1 dB compression point, which is taken against
-the small-signal gain from `.ac`. The table gives the figures of run R2 (model, on
+the small-signal gain from `.ac`. The table gives the figures of run R5 (model, on
 extracted-array sweeps).
 
 | Corner | OP1dB code 16 (dBm) | OP1dB code 8 (dBm) | ACLR1 code 16 (dBc) | ACLR1 code 8 (dBc) | EVM (%) | Agreement at D - 6 dB (dB) | Agreement near OP1dB (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | +9.32 | +5.90 | -44.7 | -43.0 | 2.93 | 0.004 | 0.024 |
-| ss_cold | +7.27 | +2.78 | -43.0 | -42.7 | 2.46 | 0.004 | 0.003 |
-| ss_hot | +7.78 | +4.53 | -44.6 | -42.8 | 2.93 | 0.002 | 0.014 |
-| ff_cold | +10.25 | +6.94 | -43.2 | -42.6 | 2.60 | 0.001 | 0.017 |
-| ff_hot | +10.05 | +7.76 | -45.4 | -43.7 | 3.02 | 0.002 | 0.018 |
-| tt_hot_lowres | +7.80 | +5.95 | -45.5 | -43.9 | 3.02 | 0.002 | 0.009 |
+| tt | +8.58 | +4.91 | -43.4 | -42.9 | 2.92 | 0.000 | 0.002 |
+| ss_cold | +6.20 | +1.59 | -42.9 | -42.7 | 2.48 | 0.002 | 0.001 |
+| ss_hot | +6.22 | +2.36 | -43.1 | -42.8 | 2.66 | 0.000 | 0.001 |
+| ff_cold | +9.64 | +5.64 | -43.5 | -42.9 | 2.75 | 0.005 | 0.002 |
+| ff_hot | +9.60 | +7.26 | -42.7 | -42.9 | 3.35 | 0.004 | 0.002 |
+| tt_hot_lowres | +6.25 | +3.71 | -43.1 | -42.6 | 2.72 | 0.001 | 0.000 |
 | Limit | | | <= -33 | <= -33 (stretch) | <= 3.4 (stretch) | <= 0.5 | <= 0.5 (project) |
 
 ACLR1 is taken at an average output 6 dB below the 1 dB point, and EVM at 3 dB below it with
@@ -250,12 +278,15 @@ about four symbols, far longer than the cyclic prefix, so the undistorted signal
 points sees that floor beside the EVM above. Agreement is the difference between the model and
 a transistor run at two points left out of the fit: an available input 6 dB below the
 compression drive, where the stage is still nearly linear, and the sweep level of code 16
-nearest its 1 dB point. The largest fit residual is 0.028 dB in AM/AM. At tt, code 16 reaches
-the 1 dB point with about 1 degree of AM/PM.
+nearest its 1 dB point. The largest fit residual is 0.015 dB in AM/AM. At tt, code 16 reaches
+the 1 dB point with about 3 degrees of AM/PM. Against the thin-oxide cascode (run R3) the 1 dB
+point lies 0.5-1.6 dB lower, most at the 1.62 V corners, because the thick cascode's larger
+Vdsat takes headroom, and ACLR1 is up to 2.7 dB worse (0.3 dB better at ff_cold), still at
+least 9.7 dB inside its limit.
 
 At code 8 the off segments' gates are held by a weak pull-down while their coupling capacitors
-carry the drive. At the envelope's peak of the code-8 ACLR1 point, an off gate reaches 0.18-0.31 V
-over the corners (0.24 V at tt, run R2), well below the threshold voltage.
+carry the drive. At the envelope's peak of the code-8 ACLR1 point, an off gate reaches 0.16-0.29 V
+over the corners (0.21 V at tt, run R5), well below the threshold voltage.
 
 ![AM/AM and AM/PM at tt](am_am_pm.png)
 
@@ -264,14 +295,48 @@ over the corners (0.24 V at tt, run R2), well below the threshold voltage.
 ### 4.6 Output noise (estimate)
 
 The output noise density at 1.9 GHz and code 16 is given below, into the 50 ohm load with a
-50 ohm source (run R2). It comes from `.noise` at the operating point without drive, because
+50 ohm source (run R5). It comes from `.noise` at the operating point without drive, because
 ngspice has no periodic noise analysis. It is therefore an estimate that leaves out noise
-folded by the large signal. The termination's resistor carries 23-29 % of it and the source
+folded by the large signal. The termination's resistor carries 23-30 % of it and the source
 resistor about as much.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt_hot_lowres |
 |---|---|---|---|---|---|---|
-| Output noise (dBm/Hz) | -153.8 | -154.8 | -152.7 | -154.2 | -153.7 | -153.1 |
+| Output noise (dBm/Hz) | -153.4 | -154.6 | -152.9 | -154.2 | -153.3 | -153.1 |
+
+### 4.7 Mismatched load, both bands
+
+The external PA's input is not 50 ohm at every frequency and power, so Erdix is checked at the
+rated input (+8 dBm available) into a 3:1 load (a reflection of 0.5 behind the board's output
+network) at every 45 degrees of its phase, at code 16, in both bands (vswr benches, section 7.8
+of `doc/design.md`). The table gives, over the eight phases, the largest voltage across the
+named pairs of the thin CS devices (gate-drain, gate-source, drain-source of both halves of
+segments 0, 7, 8 and 15) and of the thick cascodes (gate-drain, gate-source, drain-source), and
+the output power delivered to the load at its lowest and highest phase. The stress corners run
+in the sign-off (run R5); the other three corners run in `make vswr` (run VS1). Static CMOS (the
+select switches and inverters) holds the supply by design and is not judged by these limits.
+
+| Band, corner | CS g-x (V) | CS g-vss (V) | CS x-vss (V) | Cascode g-d (V) | Cascode g-s (V) | Cascode d-s (V) | Output, lowest and highest phase (dBm) | Run |
+|---|---|---|---|---|---|---|---|---|
+| 1.9 GHz, tt | 1.57 | 1.58 | 0.79 | 2.61 | 1.44 | 3.47 | +8.5, +11.6 | R5 |
+| 1.9 GHz, ss_cold | 1.60 | 1.60 | 0.58 | 2.21 | 1.38 | 3.17 | +7.4, +9.6 | VS1 |
+| 1.9 GHz, ss_hot | 1.63 | 1.64 | 0.79 | 2.10 | 1.46 | 2.94 | +7.3, +9.8 | VS1 |
+| 1.9 GHz, ff_cold | 1.46 | 1.47 | 0.72 | 3.14 | 1.32 | 3.97 | +9.4, +12.2 | R5 |
+| 1.9 GHz, ff_hot | 1.52 | 1.53 | 1.08 | 2.90 | 1.54 | 3.64 | +9.3, +12.7 | R5 |
+| 1.9 GHz, tt_hot_lowres | 1.56 | 1.57 | 0.88 | 2.15 | 1.46 | 2.95 | +7.5, +10.8 | VS1 |
+| 0.9 GHz, tt | 1.61 | 1.62 | 0.82 | 2.63 | 1.45 | 3.46 | +8.5, +11.9 | R5 |
+| 0.9 GHz, ss_cold | 1.59 | 1.59 | 0.59 | 2.18 | 1.38 | 3.13 | +7.3, +9.6 | VS1 |
+| 0.9 GHz, ss_hot | 1.66 | 1.66 | 0.83 | 2.09 | 1.47 | 2.91 | +7.3, +10.1 | VS1 |
+| 0.9 GHz, ff_cold | 1.48 | 1.49 | 0.73 | 3.13 | 1.32 | 3.96 | +9.3, +12.4 | R5 |
+| 0.9 GHz, ff_hot | 1.55 | 1.56 | 1.10 | 2.88 | 1.56 | 3.59 | +9.3, +12.9 | R5 |
+| 0.9 GHz, tt_hot_lowres | 1.58 | 1.58 | 0.91 | 2.15 | 1.47 | 2.92 | +7.5, +11.0 | VS1 |
+| Limit (project) | 1.95 | 1.95 | 1.95 | 5.0 | 5.0 | 10.5 | reported | |
+
+The thin CS devices stay within 1.66 V against their model range of 1.95 V, highest at ss_hot
+(0.9 GHz), where the gate bias is highest. The thick cascodes' gate-drain voltage is largest at
+ff_cold (3.14 V at 1.9 GHz), and their drain-source voltage at most 3.97 V, far inside their
+ranges. The output power moves by 2.2-3.6 dB over the phases, as the load's impedance at the
+drain moves between high and low.
 
 ## 5. Power-down and wake-up
 
@@ -289,62 +354,66 @@ and S21 in power-down on the 900 MHz board are in section 6.3.
 The table gives the off current, I(vdd) + I(rfout) 2 us after pd rises with all enables high,
 the wake time from pd falling through vdd/2 until the core current stays within 1 % of its
 final value, the core current then, and the core current's largest value over its final value
-after release and after a 10 ns VDD ramp with pd low (run R2, powerdown bench, extracted).
+after release and after a 10 ns VDD ramp with pd low (run R5, powerdown bench, extracted).
 
 | Corner | Off current (uA) | Wake time (ns) | Core current after wake-up (mA) | Overshoot after release (x) | Overshoot after a 10 ns ramp (x) | Turn-off to 1 % (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0.014 | 311 | 16.3 | 1.000 | 1.000 | 6 |
-| ss_cold | 0.008 | 352 | 11.5 | 1.000 | 1.000 | 7 |
-| ss_hot | 0.068 | 423 | 16.3 | 1.000 | 1.000 | 11 |
-| ff_cold | 0.007 | 224 | 17.0 | 1.000 | 1.000 | 4 |
-| ff_hot | 1.91 | 307 | 24.4 | 1.000 | 1.000 | 7 |
-| tt_hot_lowres | 0.25 | 374 | 24.2 | 1.000 | 1.000 | 10 |
+| tt | 0.024 | 345 | 15.9 | 1.000 | 1.009 | 8 |
+| ss_cold | 0.018 | 410 | 11.3 | 1.003 | 1.002 | 8 |
+| ss_hot | 0.082 | 490 | 16.0 | 1.000 | 1.000 | 14 |
+| ff_cold | 0.016 | 257 | 16.2 | 1.000 | 1.015 | 4 |
+| ff_hot | 1.92 | 353 | 23.4 | 1.000 | 1.004 | 8 |
+| tt_hot_lowres | 0.26 | 447 | 23.6 | 1.000 | 1.000 | 12 |
 | Limit | <= 1 at tt, <= 10 | <= 1000 | >= 9.5 | <= 1.2 (project) | <= 1.2 (project) | reported |
 
 The off current is leakage and rises steeply with temperature; the review of the power-down
-plan found most of it in the bias mirror's LVT PMOS devices (not split by device here). The wake time is set by the start-up of the bias loop and by vcas,
-which the casbias stack first pulls down from vdd and then brings back to its level; a vcas
-interlock in the bias block holds the segments off until vcas is within about 0.1 V of its
-level, so the core current rises to its final value from below.
+plan found most of it in the bias mirror's LVT PMOS devices (not split by device here). The
+wake time is set by the start-up of the bias loop and by vcas, which the casbias stack first
+pulls down from vdd, 0.2-0.35 V below its level before the bias loop delivers its current, and
+then brings back up; a vcas interlock in the bias block holds the segments off until vcas is
+within 0.2-0.4 V of its level, so the core current rises to its final value from below. The
+wake time is 33-73 ns longer than with the thin-oxide cascode (run R3).
 
 ### 5.2 Gain during wake-up
 
 A -30 dBm tone at 1.9 GHz runs through the wake-up, and its gain is read over a sliding window
-of one period and compared with the final gain from `.ac` (run R2, wake_gain bench, extracted).
+of one period and compared with the final gain from `.ac` (run R5, wake_gain bench, extracted).
 The table gives the gain's distance from final at the wake time, its largest value after
 release above final, and, at the compression drive D, the drop of the output 100-150 ns after
 pd rises.
 
 | Corner | Wake time in this bench (ns) | Gain from final at the wake time (dB) | Largest gain above final (dB) | Final gain (dB) | Output drop when pd rises under drive (dB) |
 |---|---|---|---|---|---|
-| tt | 309 | 0.026 | 0.020 | 13.96 | 48.7 |
-| ss_cold | 350 | 0.029 | 0.021 | 14.24 | 49.1 |
-| ss_hot | 422 | 0.024 | 0.020 | 14.38 | 48.5 |
-| ff_cold | 222 | 0.010 | 0.028 | 14.28 | 49.3 |
-| ff_hot | 304 | 0.013 | 0.017 | 12.62 | 46.9 |
-| tt_hot_lowres | 373 | 0.004 | 0.015 | 13.39 | 48.1 |
+| tt | 343 | 0.107 | 0.039 | 14.38 | 60.0 |
+| ss_cold | 406 | 0.124 | 0.057 | 14.50 | 66.0 |
+| ss_hot | 487 | 0.091 | 0.028 | 14.21 | 55.3 |
+| ff_cold | 254 | 0.036 | 0.056 | 14.46 | 66.4 |
+| ff_hot | 350 | 0.048 | 0.039 | 13.18 | 54.8 |
+| tt_hot_lowres | 446 | 0.016 | 0.019 | 13.39 | 54.5 |
 | Limit | | <= 0.2 (project) | <= 0.5 (project) | | >= 20 (project) |
 
-No burst reaches the PA: the gain never stands more than 0.03 dB above its final value. The
-largest gain above final includes the bench's grid error, about 0.02 dB (a T/16 grid).
+No burst reaches the PA: the gain never stands more than 0.06 dB above its final value. The
+largest gain above final includes the bench's grid error, about 0.02 dB (a T/16 grid). At the
+wake time the gain still lies up to 0.12 dB below final (ss_cold), as x_k follows vcas back up;
+with the thin-oxide cascode it was within 0.03 dB (run R3, `doc/failures.md`, entry 6.4).
 
 ![Wake-up at tt and ss_cold](wake_up.png)
 
 ### 5.3 Power-down: match, isolation and stress
 
 In power-down the modulator still sees the termination, and the PA sees an isolated input. The
-table gives S11 over 1.7-2.1 GHz and S21 at 1.9 GHz with pd high at code 16 (run R2, sparam
+table gives S11 over 1.7-2.1 GHz and S21 at 1.9 GHz with pd high at code 16 (run R5, sparam
 bench), and the largest drain-gate voltages of the cascodes (rfout - vcas) and of the CS
-devices (x - g, eight halves of units 0, 7, 8 and 15) in power-down (run R2, powerdown bench).
+devices (x - g, eight halves of units 0, 7, 8 and 15) in power-down (run R5, powerdown bench).
 
 | Corner | S11 off (dB) | S21 off (dB) | Cascode drain-gate off (V) | CS drain-gate off (V) |
 |---|---|---|---|---|
-| tt | -14.5 | -34.5 | -0.11 | 1.39 |
-| ss_cold | -14.3 | -34.6 | -0.10 | 1.09 |
-| ss_hot | -13.4 | -33.9 | -0.10 | 1.29 |
-| ff_cold | -13.2 | -35.1 | -0.12 | 1.53 |
-| ff_hot | -14.3 | -34.4 | -0.12 | 1.68 |
-| tt_hot_lowres | -14.3 | -34.7 | -0.10 | 1.32 |
+| tt | -13.7 | -36.5 | -0.11 | 1.23 |
+| ss_cold | -13.6 | -37.0 | -0.10 | 0.89 |
+| ss_hot | -12.8 | -36.4 | -0.10 | 1.20 |
+| ff_cold | -12.7 | -37.6 | -0.12 | 1.29 |
+| ff_hot | -13.6 | -37.1 | -0.12 | 1.60 |
+| tt_hot_lowres | -13.6 | -37.1 | -0.10 | 1.25 |
 | Limit | <= -8 (project) | <= -20 (project) | <= 1.8 (project) | <= 1.8 (project) |
 
 The cascode's drain-gate voltage is about 0 V, read -0.1 V in the bench while the board's DC
@@ -355,16 +424,16 @@ output low (1.62-1.98 V, reported).
 
 ### 5.4 Mode changes
 
-The powerdown bench also runs the mode changes below at every corner (run R2).
+The powerdown bench also runs the mode changes below at every corner (run R5).
 
 | Case | Figure | Worst (corner) | Limit (project) |
 |---|---|---|---|
-| 50 ns pd pulse | core current after it against before | 0.018 % (ff_hot) | <= 1 % |
-| 10 ns VDD ramp with pd high | off current after the ramp | 0.018 uA at tt, 1.91 uA (ff_hot) | <= 1 uA at tt, <= 10 uA |
-| 10 ns VDD ramp with pd high | largest core current during it | 0.48 uA (tt_hot_lowres) | reported |
-| 10 ns VDD ramp with pd open | off current after the ramp | 0.018 uA at tt, 1.91 uA (ff_hot) | <= 10 uA |
-| enables low and high again with pd high | shift of the core current | 0.024 uA (ss_cold) | <= 0.1 uA |
-| enables low and high again with pd high | off current | 0.013 uA at tt, 1.90 uA (ff_hot) | <= 1 uA at tt, <= 10 uA |
+| 50 ns pd pulse | core current after it against before | 0.010 % (ff_cold) | <= 1 % |
+| 10 ns VDD ramp with pd high | off current after the ramp | 0.033 uA at tt, 1.92 uA (ff_hot) | <= 1 uA at tt, <= 10 uA |
+| 10 ns VDD ramp with pd high | largest core current during it | 1.93 uA (ss_hot) | reported |
+| 10 ns VDD ramp with pd open | off current after the ramp | 0.033 uA at tt, 1.92 uA (ff_hot) | <= 10 uA |
+| enables low and high again with pd high | shift of the core current | 0.026 uA (ss_hot) | <= 0.1 uA |
+| enables low and high again with pd high | off current | 0.022 uA at tt, 1.91 uA (ff_hot) | <= 1 uA at tt, <= 10 uA |
 | release after a VDD ramp in power-down and enables changed | wake time, overshoot | within the rows of section 5.1 | |
 
 ## 6. 900 MHz band
@@ -372,104 +441,104 @@ The powerdown bench also runs the mode changes below at every corner (run R2).
 ### 6.1 Board and runs
 
 The same die covers 0.8-1.0 GHz on the 900 MHz board of section 3 (choke 12.66 nH, shunt
-3.64 pF, series 9.50 nH, each inductor Q = 20 at 0.9 GHz). The board presents Rd = 100 ohm at
-rfout at 0.9 GHz with the extracted array's 0.50 pF of drain capacitance counted. The
-specification's ten rows of the band (gain, monotonic steps, step error, S11, K, |delta|,
-compression, stress, ACLR1 and model agreement) and the project's rows beside them are run at
-0.9 GHz at every corner, on the extracted array, by the benches steps_900, sparam_900,
-compression_900 and model_900, which run the 1.9 GHz benches' analysis on this board (run R3). The mismatch samples of the step rows
-stay at 1.9 GHz: mismatch belongs to the units and their bias, not to the band (section 4.2).
-The off state, the wake-up and the supply power do not depend on the board and are given in
-sections 4.4 and 5.
+3.118 pF, series 9.50 nH, each inductor Q = 20 at 0.9 GHz). The board presents Rd = 100 ohm at
+rfout at 0.9 GHz with the IP's own 1.02 pF at rfout counted. The specification's ten rows of the
+band (gain, monotonic steps, step error, S11, K, |delta|, compression, stress, ACLR1 and model
+agreement) and the project's rows beside them are run at 0.9 GHz at every corner, on the
+extracted array, by the benches steps_900, sparam_900, compression_900 and model_900, which run
+the 1.9 GHz benches' analysis on this board, and the mismatched load by vswr_900 (section 4.7)
+(run R5). The mismatch samples of the step rows stay at 1.9 GHz: mismatch belongs to the units
+and their bias, not to the band (section 4.2). The off state, the wake-up and the supply power
+do not depend on the board and are given in sections 4.4 and 5.
 
 ### 6.2 Gain and steps
 
 Gain is |S21|^2 at 0.9 GHz between the 50 ohm source and load. The table gives it for codes 16,
 8, 4 and 1 at each corner, with the smallest step, the largest step error over N = 4..16 and
-the spread of code 8 over the four pin sets of section 2 (run R3, extracted).
+the spread of code 8 over the four pin sets of section 2 (run R5, extracted).
 
 | Corner | Code 16 (dB) | Code 8 (dB) | Code 4 (dB) | Code 1 (dB) | Smallest step (dB) | Largest step error (dB) | Code 8 pin spread (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 14.15 | 8.64 | 2.87 | -9.02 | 0.499 | 0.067 | 0.027 |
-| ss_cold | 14.42 | 8.78 | 2.93 | -9.01 | 0.515 | 0.049 | 0.029 |
-| ss_hot | 14.61 | 8.94 | 3.09 | -8.86 | 0.517 | 0.046 | 0.029 |
-| ff_cold | 14.41 | 9.16 | 3.54 | -8.22 | 0.469 | 0.104 | 0.035 |
-| ff_hot | 12.81 | 7.67 | 2.11 | -9.62 | 0.455 | 0.117 | 0.030 |
-| tt_hot_lowres | 13.54 | 8.16 | 2.46 | -9.38 | 0.482 | 0.085 | 0.028 |
+| tt | 14.63 | 8.97 | 3.12 | -8.81 | 0.517 | 0.046 | 0.002 |
+| ss_cold | 14.75 | 9.00 | 3.11 | -8.85 | 0.528 | 0.035 | 0.002 |
+| ss_hot | 14.63 | 8.91 | 3.04 | -8.90 | 0.523 | 0.040 | 0.002 |
+| ff_cold | 14.64 | 9.20 | 3.48 | -8.35 | 0.491 | 0.077 | 0.004 |
+| ff_hot | 13.46 | 8.02 | 2.30 | -9.54 | 0.490 | 0.076 | 0.005 |
+| tt_hot_lowres | 13.66 | 8.17 | 2.41 | -9.44 | 0.495 | 0.069 | 0.002 |
 | Limit | >= 10 | | | | >= 0 | <= 0.5 | <= 0.1 (project) |
 
-Every step over N = 4..16 lies within 0.12 dB of 20log10(N/(N-1)) at every corner. The gain at
-each corner is 0.13-0.23 dB above the 1.9 GHz gain of section 4.2, and code 1 lies 0.6 to
-1.7 dB above 20log10(1/16) from code 16, as at 1.9 GHz.
+Every step over N = 4..16 lies within 0.08 dB of 20log10(N/(N-1)) at every corner. The gain at
+each corner is 0.18-0.42 dB above the 1.9 GHz gain of section 4.2, and code 1 lies 0.5 to
+1.1 dB above 20log10(1/16) from code 16, as at 1.9 GHz.
 
 ### 6.3 Input match, stability and power-down
 
 The table gives the worst S11 over 0.8-1.0 GHz and the worst Rollett K and |delta| over
 0.1-6 GHz, each over all 16 codes, and S11 over 0.8-1.0 GHz and S21 at 0.9 GHz with pd high at
-code 16 (run R3, extracted).
+code 16 (run R5, extracted).
 
 | Corner | S11 (dB) | K | \|delta\| | S11 in power-down (dB) | S21 in power-down (dB) |
 |---|---|---|---|---|---|
-| tt | -16.28 | 7.35 | 0.561 | -19.7 | -40.7 |
-| ss_cold | -16.38 | 6.17 | 0.581 | -20.4 | -40.8 |
-| ss_hot | -15.63 | 5.65 | 0.600 | -18.6 | -40.0 |
-| ff_cold | -14.24 | 10.77 | 0.530 | -15.6 | -41.3 |
-| ff_hot | -16.09 | 11.47 | 0.545 | -18.5 | -40.6 |
-| tt_hot_lowres | -15.88 | 8.47 | 0.545 | -18.6 | -40.9 |
+| tt | -15.92 | 7.94 | 0.583 | -19.1 | -42.7 |
+| ss_cold | -16.16 | 7.28 | 0.600 | -19.7 | -43.2 |
+| ss_hot | -15.44 | 6.99 | 0.616 | -18.1 | -42.5 |
+| ff_cold | -13.91 | 11.01 | 0.560 | -15.3 | -43.7 |
+| ff_hot | -15.63 | 11.20 | 0.571 | -18.0 | -43.3 |
+| tt_hot_lowres | -15.45 | 9.84 | 0.570 | -18.1 | -43.2 |
 | Limit | <= -8 | > 1 | < 1 | <= -8 (project) | <= -20 (project) |
 
-S11 is worst at the band's upper edge, 1.0 GHz, at every corner. K is lowest at code 16, at
-0.98-1.16 GHz near the gain peak, and stays above 5.6; |delta| is largest at 6 GHz. The
-power-down match and isolation are better than at 1.9 GHz (section 5.3), since the input and
-output capacitances shunt less at 0.9 GHz.
+K stays above 6.9 and |delta| below 0.62 at every code and corner. The power-down match and
+isolation are better than at 1.9 GHz (section 5.3), since the input and output capacitances
+shunt less at 0.9 GHz.
 
 ![Gain per code, S11 and K on the 900 MHz board](band_900.png)
 
 ### 6.4 Compression and stress
 
 The compression row drives a 0.9 GHz tone at D = 4 dBm less that corner's small-signal gain at
-0.9 GHz, at code 16, and the same bench then drives D + 14 dB, the full swing, as in section
-4.4. The table gives the output power at both drives, the cascode's RMS drain-gate stress,
-its peak drain-source voltage and the core current (run R3, extracted). The stress row's
-figure is the larger of the two drives, which is always the full swing.
+0.9 GHz, at code 16, and the same bench then drives the full swing, the larger of D + 14 dB and
+the rated input, as in section 4.4. The table gives the output power at both drives, the
+cascode's RMS drain-gate stress, its peak drain-source voltage, the margin of x_k above the CS's
+Vdsat at D and the core current (run R5, extracted). The stress row's figure is the larger of
+the two drives, which is always the full swing.
 
-| Corner | D (dBm) | Output at D (dBm) | Stress at D (V) | Full swing (dBm) | Output at full swing (dBm) | Stress at full swing (V) | Peak Vds at D (V) | Peak Vds at full swing (V) | Core current (mA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -10.15 | +3.86 | 0.73 | +3.85 | +11.68 | 1.39 | 1.97 | 2.86 | 16.3 |
-| ss_cold | -10.42 | +3.59 | 0.64 | +3.58 | +10.21 | 1.16 | 1.89 | 2.53 | 11.5 |
-| ss_hot | -10.61 | +3.76 | 0.57 | +3.39 | +10.50 | 1.15 | 1.74 | 2.39 | 16.3 |
-| ff_cold | -10.41 | +3.82 | 0.93 | +3.59 | +12.55 | 1.62 | 2.20 | 3.28 | 17.1 |
-| ff_hot | -8.81 | +3.88 | 0.78 | +5.19 | +12.42 | 1.52 | 1.98 | 3.01 | 24.6 |
-| tt_hot_lowres | -9.54 | +3.82 | 0.57 | +4.46 | +10.90 | 1.20 | 1.69 | 2.45 | 24.3 |
-| Limit | | >= +3 | | | | <= 1.8 | | reported | |
+| Corner | D (dBm) | Output at D (dBm) | Stress at D (V) | Full swing (dBm) | Output at full swing (dBm) | Stress at full swing (V) | Peak Vds at D (V) | Peak Vds at full swing (V) | x_k above the CS's Vdsat at D (V) | Core current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -10.63 | +3.81 | 0.59 | +8.00 | +11.81 | 1.34 | 1.98 | 2.92 | 0.135 | 15.9 |
+| ss_cold | -10.75 | +3.53 | 0.54 | +8.00 | +10.37 | 1.13 | 1.92 | 2.63 | 0.059 | 11.3 |
+| ss_hot | -10.63 | +3.59 | 0.52 | +8.00 | +10.38 | 1.12 | 1.78 | 2.41 | 0.064 | 16.0 |
+| ff_cold | -10.64 | +3.83 | 0.77 | +8.00 | +12.61 | 1.55 | 2.24 | 3.36 | 0.133 | 16.3 |
+| ff_hot | -9.46 | +3.87 | 0.61 | +8.00 | +12.59 | 1.47 | 1.97 | 3.00 | 0.211 | 23.4 |
+| tt_hot_lowres | -9.66 | +3.60 | 0.51 | +8.00 | +10.74 | 1.16 | 1.75 | 2.43 | 0.056 | 23.6 |
+| Limit | | >= +3 | | | | <= 1.8 | | reported | >= 0 (project) | |
 
-At ff_hot with vdd at 1.62 V the output at D is +3.81 dBm and the full-swing stress 1.22 V
-(run R3, project row compression_hot_lowvdd_900). The peak drain-source voltages are those of
-1.9 GHz within 0.03 V, so the note of section 4.4 on the cascode's rating holds in this band
-too.
+At ff_hot with vdd at 1.62 V the output at D is +3.67 dBm and the full-swing stress 1.17 V
+(run R5, project row compression_hot_lowvdd_900). At the four 1.62 V corners the output at D
+lies 0.53-0.67 dB above the limit (+3.59, +3.76, +3.82 and +3.81 dBm with the thin-oxide
+cascode, run R3). The peak drain-source voltages are those of 1.9 GHz within 0.03 V.
 
 ### 6.5 Linearity (model)
 
 The model bench runs the sweeps of section 4.5 at 0.9 GHz on the 900 MHz board, with the same
 test signal, for code 16 alone. ACLR1 is taken at an average output 6 dB below that corner's
 1 dB point at 0.9 GHz, EVM 3 dB below it, and agreement at D - 6 dB and at the sweep level
-nearest the 1 dB point, both held out of the fit (run R3, model on extracted-array sweeps).
+nearest the 1 dB point, both held out of the fit (run R5, model on extracted-array sweeps).
 The envelope peak at the EVM point and the sweep's margin above it are checked as at 1.9 GHz,
 so the full-swing drive of section 6.4 covers that peak.
 
 | Corner | OP1dB code 16 (dBm) | ACLR1 code 16 (dBc) | EVM (%) | Agreement at D - 6 dB (dB) | Agreement near OP1dB (dB) | Envelope peak above D (dB) | Sweep margin (dB) | Output noise (dBm/Hz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | +9.36 | -45.1 | 3.00 | 0.005 | 0.032 | 10.18 | 2.82 | -153.3 |
-| ss_cold | +7.05 | -42.8 | 2.43 | 0.007 | 0.003 | 7.98 | 4.02 | -154.4 |
-| ss_hot | +7.73 | -44.8 | 2.90 | 0.002 | 0.016 | 8.56 | 3.44 | -152.4 |
-| ff_cold | +10.23 | -43.3 | 2.62 | 0.001 | 0.013 | 11.15 | 2.85 | -153.5 |
-| ff_hot | +10.00 | -45.5 | 3.05 | 0.003 | 0.020 | 10.80 | 3.20 | -153.1 |
-| tt_hot_lowres | +7.74 | -45.9 | 3.00 | 0.002 | 0.008 | 8.51 | 3.49 | -152.7 |
+| tt | +8.67 | -44.2 | 2.85 | 0.002 | 0.001 | 9.52 | 2.48 | -153.0 |
+| ss_cold | +6.17 | -42.9 | 2.44 | 0.003 | 0.002 | 7.08 | 2.92 | -154.2 |
+| ss_hot | +6.31 | -43.3 | 2.59 | 0.000 | 0.001 | 7.20 | 2.80 | -152.4 |
+| ff_cold | +9.62 | -43.8 | 2.72 | 0.002 | 0.001 | 10.49 | 2.51 | -153.6 |
+| ff_hot | +9.53 | -44.4 | 3.03 | 0.000 | 0.005 | 10.34 | 2.67 | -152.8 |
+| tt_hot_lowres | +6.24 | -43.5 | 2.65 | 0.001 | 0.002 | 7.12 | 2.88 | -152.7 |
 | Limit | | <= -33 | reported | <= 0.5 | <= 0.5 (project) | <= 12 (project) | >= 2 (project) | reported |
 
-OP1dB at 0.9 GHz lies within 0.22 dB of its 1.9 GHz value at each corner (section 4.5). The
-largest AM/AM fit residual is 0.032 dB and the largest settling drift within a window
-0.015 dB. EVM has no row at 0.9 GHz and is reported; the undistorted signal's own floor of
+OP1dB at 0.9 GHz lies within 0.1 dB of its 1.9 GHz value at each corner (section 4.5). The
+largest AM/AM fit residual is 0.008 dB and the largest settling drift within a window
+0.003 dB. EVM has no row at 0.9 GHz and is reported; the undistorted signal's own floor of
 5.43 % applies as at 1.9 GHz.
 
 ### 6.6 Application: dual-band radio
@@ -509,21 +578,24 @@ idle cascode bank, and it is not part of this design.
 
 The array, with its select switches, the bias replica, the vbias capacitor and the vcas
 decoupling, is drawn in Magic from the kit's device generators (`layout/erdix_array.tcl`). The
-termination and both bias blocks are not drawn. One MIM at each end of every row holds the
-cascode gates at RF ground (5.7 pF, 14.6 ohm at 1.9 GHz), every CS and cascode gate finger is
-contacted at both ends, and ibias reaches the replica on its own wire, so that no DC flows along
-the rail that the segments' switches tap. The drawn core is given below (runs S4 and S5).
+termination and both bias blocks are not drawn. Each half-segment holds its thin-oxide CS and
+its thick-oxide cascode in separate diffusions, joined in metal, with the cascode under its own
+vcas MIM; more MIMs at each end of every row complete the cascode gates' RF ground (16.3 pF,
+5.2 ohm at 1.9 GHz). Every CS and cascode gate finger is contacted at both ends, and ibias
+reaches the replica on its own wire, so that no DC flows along the rail that the segments'
+switches tap. The drawn core is given below (run R5, `signoff/erdix_array.toml`).
 
 | Parameter | Value |
 |---|---|
-| Size | 157.9 x 154.9 um (24,451 um2), the drawn array alone |
+| Size | 157.9 x 239.2 um (37,767 um2), the drawn array alone (24,451 um2 with the thin-oxide cascode) |
 | DRC | 0 errors, KLayout deck of the kit and Magic's full rules |
-| LVS | match, 219 devices and 22 ports |
+| LVS | match, 234 devices and 119 nets |
 | Centroid of every segment | at the array's centre (0.000 um) |
-| Transconductance rfin to rfout, code 16 | 90.8 mS at tt, 86.8 mS at ss_cold, 87.2 mS at ff_hot (limit 85 mS, run S5) |
-| rfout, rfin wiring capacitance | 286 fF, 369 fF |
-| vcas path, estimated from the kit's sheet resistances | 14.6 ohm of MIM with about 0.15 ohm of wiring in series (plan: 20 ohm) |
-| Gate resistance of a half-segment, estimated | about 155 ohm (CS) and 180 ohm (cascode) |
+| Transconductance rfin to rfout, code 16 | 91.8 mS at tt, 87.3 mS at ss_cold, 86.9 mS at ff_hot (limit 85 mS) |
+| rfout, rfin wiring capacitance | 465 fF, 471 fF |
+| vcas path, estimated from the kit's sheet resistances | 5.2 ohm of MIM (16.3 pF) with well under 0.1 ohm of wiring in series (plan: 20 ohm) |
+| Gate resistance of a half-segment, estimated | about 155 ohm (CS) and 110 ohm (thick cascode) |
+| vss return of the CS sources on an RC extraction (`make rc`, tt) | 0.260 dB of gain (target 0.15 dB, open; run RC1) |
 
 ![Drawn core](erdix_array.png)
 
@@ -537,24 +609,30 @@ The items below are estimates or lie outside what was simulated.
 - The termination, erdix_cgm and erdix_casbias are simulated as schematics. Their wiring is not
   extracted, and they are not drawn.
 - The extraction is capacitance only, so wire and gate resistance are estimates from the kit's
-  sheet resistances (section 8.3 of `doc/design.md`). A single RC extraction, run outside the
-  sign-off, gave 0.6 dB less gain at tt than the capacitance-only one, most of it (0.44 dB) in
-  the vss return of the CS sources, and a core current 4 % lower (section 8.5 of
-  `doc/design.md`).
-- The cascode's peak drain-source voltage at full swing (up to 3.3 V) is reported, not judged,
-  and its lifetime effect is not assessed (section 4.4).
+  sheet resistances (section 8.3 of `doc/design.md`). An RC extraction, run outside the
+  sign-off by `make rc` (run RC1), gives 0.76 dB less gain at tt than with every resistance
+  shorted, of which 0.26 dB lies in the vss return of the CS sources and about 0.3 dB in the x
+  nets, where Magic runs each cascode finger's current along its whole 24 um source stripe
+  (section 8.6 of `doc/design.md`). The vss return was to be at most 0.15 dB and is listed as
+  open in `signoff/pending`.
+- Peak voltages are judged against the kit's model ranges (1.95 V for the thin CS devices, 5.5 V
+  gate and 11 V drain for the thick cascodes, less 0.5 V), not against a lifetime model; the
+  hot-carrier and oxide lifetime under the transmitter's duty cycle is not assessed.
+- The mismatched load is judged at 3:1 at eight phases at the band's centre, with an ideal line;
+  a PA input whose reflection is larger, or that varies within a symbol, is not simulated.
 - The board network is lumped, with Q = 20 inductors and no package or bond wire.
 - Mismatch is run on the step rows only (30 samples at each locked corner), at 1.9 GHz only.
 - The off state, wake-up, supply power and start-up are simulated on the 1.9 GHz board only;
   the 900 MHz board differs in its choke, whose DC drop is the same 57 mV.
-- The crossings of the ranges beyond the six corners (run X8) are run outside the sign-off and
-  hold no model figure, no wake-gain figure and no compression figure at 0.9 GHz.
+- The crossings of the ranges beyond the six corners (run X9) are run outside the sign-off and
+  hold no model figure, no wake-gain figure, no mismatched-load figure and no compression
+  figure at 0.9 GHz.
 - The wake-up is simulated from a settled off state and after a 10 ns VDD ramp. A pd edge
   slower than 1 ns, and pd toggled faster than every 50 ns, are not simulated.
 - There is no ESD protection and no pad ring.
 - Two dies on one modulator output (section 6.6) were not simulated here; the figures given
   there are the review's.
 
-The plots of this datasheet are made by `doc/plots.py` from run R2 (`make plots RUN=... NAME=R2`),
-the 900 MHz plot of section 6.3 from run R3, and each says so in its footer. The drawn core's
-picture is made by `layout/plot_core.py`.
+The plots of this datasheet are made by `doc/plots.py` from run R5 (`make plots RUN=... NAME=R5`),
+and each says so in its footer. The drawn core's picture is made by `layout/plot_core.py` from
+the GDS of commit 4b707cc.

@@ -216,9 +216,22 @@ fed by icas below its gate, was tried first and raised vcas instead (`doc/failur
 6.1).
 
 The resulting vcas and x_k, with the icas mirror's margin and the replica's x against a unit's,
-are given below for each corner (run R4, compression bench's operating point, extracted).
+are given below for each corner (run R5, compression bench's operating point, extracted).
 
-X4TABLE
+| Corner | vcas (V) | vdd - vcas (V) | ishift (uA) | x_k (V) | M6 Vds (V) | M6 Vdsat (V) | \|replica x - x_k\| (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.523 | 0.277 | 82 | 0.412 | 1.475 | 0.243 | 1.9 |
+| ss_cold | 1.438 | 0.182 | 60 | 0.288 | 1.384 | 0.168 | 1.6 |
+| ss_hot | 1.534 | 0.086 | 40 | 0.401 | 1.213 | 0.276 | 9.1 |
+| ff_cold | 1.410 | 0.570 | 92 | 0.341 | 1.716 | 0.219 | 9.4 |
+| ff_hot | 1.665 | 0.315 | 110 | 0.563 | 1.528 | 0.349 | 11.8 |
+| tt_hot_lowres | 1.555 | 0.065 | 39 | 0.407 | 1.134 | 0.339 | 14.9 |
+| ff_hot at 1.62 V | | | | 0.423 | | | 9.6 |
+| Row (project) | | | | | Vds > Vdsat | | <= 20 |
+
+vcas and ishift come from an operating-point deck run on the schematic through `signoff sim`
+with a scratch configuration (the same DC as the capacitance-only extraction); the other
+columns are run R5's. M6 keeps 0.80-1.50 V above its Vdsat (0.83 V at ff_hot with 1.62 V).
 
 At the hot corners with 1.62 V, vcas comes within 65-86 mV of vdd, which is where compression
 at 1.62 V wants it, and higher vcas there raised the output at the compression drive. Rf
@@ -578,88 +591,102 @@ below.
 
 | Part | Placement |
 |---|---|
-| Half-cells | 4 rows x 8 columns at a pitch of 11.2 x 27.8 um, all in one orientation. Unit k's half a sits at row k/8, column k%8, and half b at its point reflection through the centre. |
-| Inside a half-cell | Riso runs vertically on the left, Cc sits at the top with its via stack outside the cap, and the CS and the cascode sit below it in one column. The gate straps are contacted in a metal1 column between Riso and the devices. A substrate tap and the vss stack are on the right, and the s tracks at the far right. |
-| Bias replica | a 5.6 um column at the centre of the array, the cascode above the centre line and the CS below it |
-| vcas MIMs | one 15 x 23.4 um MIM at each end of every row, outside the dummies. The left column lies under the vss spine. |
-| Dummies | 38 nfets with every terminal on vss, one row above and one below the array and two at each row's ends |
-| Select switches | 16 switch cells below the array on one nwell tied to vdd, each joined to its two halves by a metal3 line in a channel under the bottom dummy row |
+| Half-cells | 4 rows x 8 columns at a pitch of 11.2 x 48.95 um, all in one orientation. Unit k's half a sits at row k/8, column k%8, and half b at its point reflection through the centre. |
+| Inside a half-cell | from the bottom: the thick cascode (two 24 um fingers, rfout on the middle stripe) under its local vcas MIM, then the CS, with Riso running vertically on the left and Cc at the top. The cascode's source stripes and the CS's drain are two diffusions, joined in metal1 (x). A substrate tap runs on the right beside both devices, and the s tracks at the far right. |
+| Bias replica | a 5.6 um column at the centre of the array, its thick cascode (two 16 um fingers) above the centre line and its CS below it |
+| vcas MIMs | one 8 x 20 um MIM over every cascode, its bottom plate on the row's vcas line, and one 15 x 23.4 um MIM at each end of every row |
+| Dummies | one CS-sized nfet with every terminal on vss at each end of every row, at the CS's height (8 in all) |
+| Select switches | 16 switch cells below the array on one nwell tied to vdd, each joined to its two halves by a metal3 line in a channel under the bottom row |
 | vbias MIM | 30 x 30 um, right of the switch strip |
 | Ports | rfin metal3 and vss metal5 on the left, rfout metal5 and vcas metal2 on the right, vbias metal2 at the top edge above the replica, vdd metal1 at the left of the switch strip, en0..en15 metal2 on the lower edge of each switch cell |
 
-Every unit's two halves sit at (x, y) and (94.755 - x, 110.3 - y) um about the centre
-(47.378, 55.150) um, so every unit's centroid is the centre. The script prints each unit's two
-positions and the distance of its centroid from the centre, and stops without writing anything
-when a distance is not zero.
+The thick-oxide devices follow the kit's periphery rules: no diffusion, tap or gate straddles
+the thick-oxide marker (hvi), which encloses the thick diffusion by 0.18 um and keeps the thin
+diffusion 0.18 um away. The generator draws no marker; Magic writes it into the GDS from the
+thick-device layers, 0.185 um around each cascode's diffusion. x therefore runs from the
+cascode's two outer stripes over a metal1 bar to the CS's drain. Each cascode gate finger is
+2.3 kohm end to end, so both ends carry a poly bar across the two fingers with eight contacts
+each, fed to the vcas line at both ends.
 
-rfout and vss run on metal5: 3.0 um and 4.0 um straps along each row (6.1 mA a row at ff_hot)
-and 12 um (rfout) and 17.2 um (vss) spines (24.4 mA DC, about 30 mA peak). The width is taken
-from the DC current density of metal5 in the kit's technology LEF for the high-density standard
-cells (section LAYER met5, 10.17 mA/um average at 90 C), with at least five times the current in
-each strap to cover 110 C. rfin runs on metal3 straps over the MIM bottom plates with a 2 um
-spine on the far left, beyond the vcas MIMs.
+Every unit's two halves sit at point-symmetric positions about the array's centre, so every
+unit's centroid is the centre. The script prints each unit's two positions and the distance of
+its centroid from the centre, and stops without writing anything when a distance is not zero.
 
-The core measures 157.9 x 154.9 um (24,451 um2), the drawn array alone: erdix_cgm, erdix_casbias
-and the termination are not drawn. DRC with the kit's KLayout deck and Magic's full rules gives
-zero errors, and LVS matches 219 devices and 22 ports (`signoff run signoff/erdix_array.toml
---only drc,lvs,pex`, 2026-12-21). The halves of a unit are identical to LVS, so each half's g and
-x nets are labelled with their schematic names in the top cell, and probes such as
-`xarr.xu0.xa.x` reach the extracted net `xarr.xu0_xa_x`.
+rfout and vss run on metal5: a 3.0 um rfout strap along each row and a vss strap that covers
+the row from 5.3 to 34.6 um of the half-cell (it carries the CS source return), with 12 um
+(rfout) and 17.2 um (vss) spines (24.4 mA DC, about 30 mA peak). The width is taken from the DC
+current density of metal5 in the kit's technology LEF for the high-density standard cells
+(section LAYER met5, 10.17 mA/um average at 90 C), with at least five times the current in each
+strap to cover 110 C. rfin runs on metal3 lines over the Cc bottom plates at the top of each
+row, with a 2 um spine on the far left, beyond the vcas MIMs.
+
+The dummy ring of the thin-cascode core (38 CS-sized dummies, one row above and below the array
+and two at each row's end) was cut to the 8 row-end dummies at the CS's height. In the taller
+half-cell the rows' outer edges hold thick cascodes and Cc plates, with no CS within 20 um, and
+every dummy finger is a device in every transient: with the ring, a compression run at tt took
+96 CPU-s, without it 61 CPU-s, with the same figures to the last printed digit.
+
+The core measures 157.9 x 239.2 um (37,767 um2), the drawn array alone: erdix_cgm,
+erdix_casbias and the termination are not drawn. DRC with the kit's KLayout deck and Magic's
+full rules gives zero errors, and LVS matches 234 devices and 119 nets (run R5). The halves of a unit are identical to
+LVS, so each half's g and x nets are labelled with their schematic names in the top cell, and
+probes such as `xarr.xu0.xa.x` reach the extracted net `xarr.xu0_xa_x`; the replica's x is
+labelled xr.
 
 ### 8.2 Extracted wiring
 
 The extraction (capacitance only) gives the wiring below, from `signoff extract
-signoff/erdix_array.toml erdix_array` on 2026-12-21.
+signoff/erdix_array.toml erdix_array` on the core of commit 4b707cc (2026-12-21), with the
+thin-cascode core's figures beside it. The x and g rows are one half-cell's.
 
-| Net | Capacitance | Main parts |
-|---|---|---|
-| rfin | 369 fF | 161 fF shunt (vss 85, vcas 36, s 34, rfout 4), 208 fF across the 32 coupling capacitors |
-| rfout | 286 fF | x 113, vss 102, vcas 43, s 19 |
-| vcas | 561 fF | vss 423 (the row lines over the substrate and the MIM bottom plates), rfout 43, rfin 36 |
-| g of one half-cell | 11.2 fF | rfin 6.0, vss 4.2, vcas 0.5, x 0.4 |
-| all nets | 1977 fF | |
+| Net | Thin-cascode core | Thick-cascode core | Main parts, thick-cascode core |
+|---|---|---|---|
+| rfin | 369 fF | 471 fF | 203 fF shunt (vss 119, s 47, vcas 32, rfout 4), 268 fF across the 32 coupling capacitors |
+| rfout | 286 fF | 465 fF | x 163, vcas 157, vss 129, s 8 |
+| vcas | 561 fF | 1699 fF | vss 1228 (the row lines and the MIM bottom plates over the substrate), rfout 157, s 149, x 125 |
+| g of one half-cell | 11.2 fF | 13.1 fF | rfin 8.4, vss 4.2, x 0.3, vcas 0.1 |
+| x of one half-cell | | 16.1 fF | vss 6.6, rfout 5.1, vcas 3.9 |
+| all nets | 1977 fF | 3498 fF | |
 
-The 208 fF across the coupling capacitors (5.4-6.5 fF a capacitor) equals the MIM model's
-perimeter term, so the extraction may count that fringe twice. It raises k by about 0.5 % and
-the gain by about 0.05 dB, and is left as extracted. The gate straps of section 8.3 added
-1.7 fF to each g net, mostly to vss, and Cc grew from 7.05 x 7.05 um to 7.05 x 7.85 um to keep
-the array's transconductance (`doc/failures.md`, entry 4.6).
+The 268 fF across the coupling capacitors (8.4 fF a capacitor) equals the MIM model's perimeter
+term, so the extraction may count that fringe twice. It raises k by about 0.5 % and the gain by
+about 0.05 dB, and is left as extracted. rfout carries more wiring than before because the
+half-cells are taller (the rfout straps run beside the vcas lines of the local MIMs); the
+boards' Cp takes it up (section 6).
 
 ### 8.3 vcas decoupling and gate contacts
 
 The cascode gates are an RF ground only if the whole path from every gate to vss stays well
-below their own reactance. The RF ground is therefore drawn in the core: one MIM at each end of
-every row, its bottom plate on the row's vcas line and its top plate on vss through a via4
-column into the row's vss strap. The row lines are metal3, 1.0 um wide (0.4 um before), and
-every row reaches its own two MIMs without crossing another row, so the metal2 spine that joins
-the rows and carries the vcas pin conducts DC only. erdix_casbias keeps 1.0 pF at the end of its
-Rf, and that picofarad is not counted below, because it lies behind the wire to the block.
+below their own reactance. The RF ground is therefore drawn in the core. Every half-cell holds
+an 8 x 20 um MIM (0.33 pF) over its cascode, whose bottom plate is the row's vcas line under
+the gate heads; its top plate reaches the row's vss strap through a metal4 tab above the cap,
+so via4 stays off the MIM's contact and the via2 stacks outside it. One 15 x 23.4 um MIM sits at
+each end of every row as before. The row lines are metal3, 1.0 um wide, and every row reaches
+its MIMs without crossing another row, so the metal2 spine that joins the rows and carries the
+vcas pin conducts DC only. erdix_casbias keeps 1.0 pF at the end of its Rf, and that picofarad
+is not counted below, because it lies behind the wire to the block. The local MIMs came with
+the thick cascode, whose gate capacitance (about 60 fF a half, 1.9 pF in all) against the
+row-end MIMs alone cost about half a decibel of gain (`doc/failures.md`, entry 6.3).
 
-Each cascode and CS half has two fingers. The generator contacts them at alternate ends, and a
-finger contacted at one end behaves as a third of its end-to-end resistance. Both fingers are
-now strapped in poly at both ends, and each of the four straps carries two poly contacts next
-to the device, joined by a metal1 column to vcas (cascode) or to g (CS).
+Every CS and cascode half has two fingers, each contacted at both ends. The estimates below use
+the kit's sheet and contact resistances as Magic's technology file gives them (poly 48.2 ohm/sq,
+li 12.8 ohm/sq, metal3 0.047 ohm/sq, poly contact 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, via2
+3.41 ohm, via4 0.38 ohm). The budget of a gate is a tenth of the reactance of its own Cgs at
+1.9 GHz (about 13 fF for a CS half, 60 fF for a thick cascode half), so that the gate loses at
+most 0.05 dB. The budget of the vcas path is the plan's 20 ohm for the whole bank of cascode
+gates. The vcas runs were measured on the drawing by tracing the metal3 from each gate head's
+via2 to the nearest MIM.
 
-The estimates below use the kit's sheet resistances and contact resistances as Magic's
-technology file gives them (poly 48.2 ohm/sq, li 12.8 ohm/sq, metal3 0.047 ohm/sq, poly
-contact 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, via2 3.41 ohm, via4 0.38 ohm). The budget of a gate
-is a tenth of the reactance of its own Cgs at 1.9 GHz (Cgs about 13 fF for a CS half and 17 fF
-for a cascode half, from Cox = 8.3 fF/um2 and the overlap), so that the gate loses at most
-0.05 dB. The budget of the vcas path is the plan's 20 ohm for the whole bank of cascode gates.
-
-| Path | Before | Now | Budget |
+| Path | Thin-cascode core | Thick-cascode core | Budget |
 |---|---|---|---|
-| CS finger, 6 x 0.15 um (40 squares, 1.93 kohm end to end) | 643 ohm, contacted at one end (R/3) | 161 ohm, both ends (R/12) | |
-| Cascode finger, 8 x 0.15 um (53 squares, 2.57 kohm end to end) | 857 ohm (R/3) | 214 ohm (R/12) | |
-| CS half: fingers, straps, contacts and li | about 640 ohm | about 155 ohm | 640 ohm |
-| Cascode half: fingers, straps, contacts and li | about 750 ohm | about 180 ohm | 490 ohm |
-| Cascode gate to its row line (metal1 column, two via1, two via2) | 9 ohm | 7 ohm | part of the gate's own feed |
-| vcas row line, worst gate to its MIMs | 45 ohm to the pin, then the block's MIM | 1.2 ohm (2.4 ohm to each end) | |
-| Whole bank: line, MIM tabs (two via4 each) and MIMs | 16.4 ohm of MIM behind about 45 ohm of wiring | 14.6 ohm of MIM (5.7 pF) with about 0.15 ohm in series | 20 ohm |
+| CS half: fingers, straps, contacts and li | about 155 ohm | about 155 ohm (unchanged) | 640 ohm |
+| Cascode finger end to end | 2.57 kohm (8 x 0.15 um) | 2.31 kohm (24 x 0.5 um) | |
+| Cascode half: fingers, heads, contacts | about 180 ohm | about 110 ohm (96 ohm of it the two fingers fed at both ends) | 140 ohm (thick), 490 ohm (thin) |
+| vcas line, any cascode gate to the nearest MIM | up to 50 um of row line | 0.85 um (lower head), 4.2 um (upper head), 7.4 um (replica) | |
+| Whole bank: MIMs with the wiring in series | 14.6 ohm (5.7 pF) with about 0.15 ohm | 5.2 ohm (16.3 pF) with well under 0.1 ohm | 20 ohm |
 
-At the low-capacitance corners the MIMs are about 8 % smaller, and the bank's impedance rises to
-about 15.9 ohm. A row's eight gates fed from both ends of its line share R/12 = 0.4 ohm of it,
-and the four rows in parallel bring that to 0.1 ohm.
+At the low-capacitance corners the MIMs are about 8 % smaller, and the bank's impedance rises
+to about 5.6 ohm.
 
 ### 8.4 Kelvin vbias
 
@@ -698,7 +725,49 @@ s node reads the same voltage. What remains is the vss return of the CS sources:
 in both cores, and a core current 4 % below the C-only figure, because each unit's source sits
 a few millivolts above the replica's. It is the first item for a later redraw of the half-cell.
 
-### 8.6 Figures before and after the repairs
+### 8.6 Resistance check by `make rc`
+
+The check of section 8.5 is repeatable with `make rc`, outside CI. The target copies
+`signoff/erdix.toml` to `build/rc/` with `parasitics = "rc"` for erdix_array, extracts the
+array once, and points the copy at that netlist (key `extracted`), because Magic numbers the
+resistors (Rw0 onwards) and the pieces of each net (NET__...) afresh in every extraction.
+`benches/rc_nets.py` groups the resistors by net from that netlist and fails unless it finds
+every group. The deck `benches/rc_check.sp` runs at tt on the 1.9 GHz board at code 16, with
+node 0 on the array's vss pin, so every resistance of vss lies in the measured path. It shorts
+one group at a time at 1 mohm, and it takes the largest offset of any piece of the 16 s nets
+from the replica's gate at the operating point (the DC check of design review finding V1). A
+missing resistor, node or list stops the run with an error. The results of 2026-12-21 are
+given below for the thin-cascode core (commit 02e7a0d) and the thick-cascode core as drawn now
+(run RC1, `make rc` at commit 03598dc on 2026-12-21; the thin-cascode core's
+figures come from the same target run on a copy of the tree at commit 02e7a0d).
+
+| Case | Thin-cascode core (02e7a0d) | Thick-cascode core (RC1) |
+|---|---|---|
+| Gain at code 16, all resistances | 13.36 dB | 13.62 dB |
+| ... with vss shorted | 13.81 dB | 13.88 dB |
+| ... with the g nets shorted | 13.46 dB | 13.72 dB |
+| ... with the x nets shorted | 13.47 dB | 13.97 dB |
+| ... with vcas shorted | 13.25 dB | 13.56 dB |
+| ... with every resistance shorted | 13.96 dB | 14.38 dB |
+| vss return (vss shorted less all resistances) | 0.447 dB | 0.260 dB |
+| Core current (operating point) | 16.24 mA | 15.65 mA |
+| Largest offset of an s node from the replica's gate | below 0.1 uV | below 0.1 uV |
+
+The redrawn half-cell was to lose at most 0.15 dB in the vss return of the CS sources. Three
+recorded attempts brought it from 0.366 dB to 0.260 dB (`doc/failures.md`, entry 6.6), and
+the row stays open with that figure in `signoff/pending`. In Magic's model a 6 um CS finger
+keeps about 9.3 ohm of source whatever the number of contact columns: 3.3 ohm of diffusion from
+the gate edge to the first column, then a ladder of columns of seventeen 185 ohm cuts, 3.4 ohm
+of diffusion apart, whose limit is 4.7 ohm, and 1.3-2 ohm of li and metal. The device bodies
+hang about 30 ohm from the pin, through the substrate model, on the switch strip's tap, where
+a tap butted against each CS source gained only 0.01 dB. That puts the floor of this geometry
+near 0.25 dB; a lower figure needs a wider CS, a schematic change. The x nets cost about
+0.3 dB, against 0.10 dB on the thin-cascode core, because Magic ties each cascode finger's
+source to one point and runs the current along the 24 um stripe (47 ohm of a half's 62 ohm of
+x); physically x is nearer 15 ohm a half. The Kelvin rail holds: no s node lies more than
+0.1 uV from the replica's gate.
+
+### 8.7 Figures before and after the repairs
 
 The repairs of sections 8.3 and 8.4 and the larger Cc of section 8.2 moved the main figures as
 below. Before is run M3 (`signoff run signoff/erdix.toml --only spec` at commit ae68eb4,
@@ -899,11 +968,12 @@ vcas goes to vdd, not to vss (design review, finding P2). With vcas at vss and r
 through the choke, every cascode would hold the whole supply across its drain and gate for most
 of the chip's life. With vcas at vdd the cascode holds about 0 V (in the bench's window rfout
 still reads about 0.1 V below vcas, while the board's 1 uF DC block settles), and the CS drain-gate voltage is vcas less a cascode
-threshold, 1.39 V at tt and 1.68 V at ff_hot. The off units stay off because their CS gates are
+threshold, 1.23 V at tt and 1.60 V at ff_hot (run R5; 1.39 V and 1.68 V with the thin-oxide
+cascode). The off units stay off because their CS gates are
 at 0 V. The replica's cascode holds vdd from gate to drain (vcas to vbias), the stress of any
 inverter's NMOS with its input high and its output low; it is reported, not judged.
 
-The off current is leakage: 0.014 uA at tt and 1.9 uA at ff_hot (run R2). The review of the
+The off current is leakage: 0.024 uA at tt and 1.9 uA at ff_hot (run R5). The review of the
 power-down plan found most of it in the LVT PMOS mirror; it was not split by device here.
 
 The pin pd has a weak pull-up Mpu (pfet_01v8, 0.42/8, gate at vss), so that an open pin leaves
@@ -915,21 +985,22 @@ When pd falls, Mq, Mu and Mvb let go, Ms1 turns on and Mss off. The start-up the
 the zero-current state of the idle bench's restart: s rises, Ms3 pulls r down, and the loop
 leaves zero current. Ms3 is weak (0.42/2), so the loop current rises to its operating point
 from below, without overshoot. Meanwhile Mf closes the stack, which pulls vcas down from vdd;
-with icas still near zero, vcas falls below its final level, up to 0.5 V below at
-tt_hot_lowres. Once icas flows, vcas comes back from below, and the interlock of section 10.4
-holds vbias at vss until vcas is within about 0.1 V of its level. So the replica's cascode is
+with icas still near zero, vcas falls below its final level (0.2-0.35 V below with the
+thick-oxide stack). Once icas flows, vcas comes back from below, and the interlock of section
+10.4 holds vbias at vss until vcas is within 0.2-0.4 V of its level. So the replica's cascode is
 never starved (design review, finding P1), and the units start with vcas almost settled.
 
 Both settlings have to be fast and free of overshoot, because the gain follows x_k, not only
 the core current: at tt a vcas 88 mV high gave 0.2 dB of gain with the current already within
-1 %. icas and the casbias stack run at three unit currents, at one unit's current density, so
-the stack's resistance is a third and, with Rf at 1.15 kohm, vcas settles within tens of ns.
-With a strong injector and a one-unit stack the gain rose 0.90 dB above final at ff_cold
-(`doc/failures.md`, entry 5.2).
+1 %. With a strong injector and a one-unit stack the gain rose 0.90 dB above final at ff_cold
+(`doc/failures.md`, entry 5.2). In the thick-oxide stack of section 4, icas enters between Mc
+and Mt and only ishift pulls vcas back up from below, so Mc and M8 are three times their DC
+need (entry 6.4).
 
-The core current enters 1 % of its final value 224-423 ns after pd falls, slowest at ss_hot,
-against 1000 ns allowed, and at that time the tone gain is within 0.03 dB of final at every
-corner (run R2 of the datasheet, powerdown and wake_gain benches).
+The core current enters 1 % of its final value 257-490 ns after pd falls, slowest at ss_hot,
+against 1000 ns allowed, and at that time the tone gain is within 0.124 dB of final at every
+corner (run R5, powerdown and wake_gain benches; 224-423 ns and 0.03 dB with the thin-oxide
+cascode, run R2).
 
 ### 10.4 vcas interlock
 
@@ -993,14 +1064,15 @@ The choke keeps the 1.9 GHz choke's reactance rather than its inductance, so its
 The core and its bias are the same, so the core current and the power-down figures do not
 depend on the band. Three things move, as the plan foresaw:
 
-- The gain is 0.13-0.23 dB higher than at 1.9 GHz at every corner (14.15 dB against 13.96 dB at
-  tt, run R3), since less of the drain current is lost in the array's and the termination's
+- The gain is 0.18-0.42 dB higher than at 1.9 GHz at every corner (14.63 dB against 14.38 dB at
+  tt, run R5), since less of the drain current is lost in the array's and the termination's
   capacitance, so the compression drive D = 4 - G is as much lower.
-- The cascode gates' decoupling in the core (5.7 pF) is 31 ohm at 0.9 GHz against 14.6 ohm at
-  1.9 GHz. Rollett K is higher on the 900 MHz board (at least 5.65, at ss_hot, against 3.19 at
-  1.9 GHz); its minimum lies at code 16 at 0.98-1.16 GHz, near the gain peak (run R3).
-- S11 over 0.8-1.0 GHz is better than over 1.7-2.1 GHz (at most -14.2 dB against -10.6 dB),
-  because the input capacitance of the array and its wiring loads the termination less.
+- The cascode gates' decoupling in the core (16.3 pF) is 10.9 ohm at 0.9 GHz against 5.2 ohm
+  at 1.9 GHz. Rollett K is higher on the 900 MHz board (at least 6.99, at ss_hot, against 3.58
+  at 1.9 GHz, run R5).
+- S11 over 0.8-1.0 GHz is better than over 1.7-2.1 GHz (at most -13.9 dB against -10.2 dB,
+  run R5), because the input capacitance of the array and its wiring loads the termination
+  less.
 
 No row of the band missed in its first run, so no board value or core device was changed for
 it, and `doc/failures.md` has no entry for the band.
@@ -1012,10 +1084,10 @@ a deck of three lines (`benches/steps.sp` and `benches/steps_900.sp`, and so on)
 board fixture, which sets the parameters fband, flo and fhi beside the board, then the shared
 analysis in `benches/analysis/`. The analyses take every frequency from these parameters: the
 `.ac` points, the band of S11, the frequency of S21 in power-down and of the compression tone.
-The compression bench settles for 63 ns at either band (120 periods at 1.9 GHz, as before, and 57
-at 0.9 GHz) and takes the fundamental over 24 periods; at tt, ss_cold and ff_cold, 57 periods
-give the same figures at 0.9 GHz as 120 periods within 0.004 dB and 0.001 V (one-off runs of
-`signoff sim` on the same day).
+The compression bench then settled for 63 ns at either band (120 periods at 1.9 GHz and 57 at
+0.9 GHz; 32 ns since the thick-oxide cascode, section 7.3) and takes the fundamental over 24
+periods; at tt, ss_cold and ff_cold, 57 periods gave the same figures at 0.9 GHz as 120 periods
+within 0.004 dB and 0.001 V (one-off runs of `signoff sim` on the same day).
 
 The model bench runs at 0.9 GHz with `python3 benches/model.py --band 900`, bench model_900: the
 same test signal, the same levels, periods and held-out points, on the 900 MHz board, at code 16
@@ -1041,3 +1113,152 @@ judges the model's fault mirror_slip on aclr1_900 instead of aclr1: it reruns th
 at every corner twice, and the model bench at 0.9 GHz, with code 16 alone, costs about half as
 much as the one at 1.9 GHz (sweep_cpu_min 2.2-2.6 against 3.8-4.5 in run R3). That saves about
 28 CPU-minutes of the faults check, about what the band adds to the specification check.
+
+## 12. Thick-oxide cascode, rated input and mismatched load
+
+### 12.1 Why
+
+At full swing the thin-oxide cascode of the first cores reached 3.28 V of peak drain-source
+voltage at ff_cold on the extracted array (run R3, at D + 14 dB), against a model range of
+0-1.95 V for nfet_01v8. Into a 3:1 load the design review measured 3.78 V drain-source and
+3.24 V drain-gate, and the specification's own RMS stress figure 1.84 V at 1.9 GHz and 1.835 V
+at 0.9 GHz against its 1.8 V; nothing bounded the drive either (findings V2-V4). Every copy of
+the cascode is therefore the thick-oxide nfet_g5v0d10v5 (model range 5.5 V at the gate, 11 V at
+the drain), the drive has a rated maximum, and a bench checks the instantaneous voltages into a
+3:1 load.
+
+### 12.2 What changed
+
+The changes against the thin-oxide core (commit 02e7a0d) are listed below. Sections 2 to 4
+give each device's reason.
+
+| Part | Thin-oxide core | Thick-oxide core |
+|---|---|---|
+| cascode, each half-cell | nfet_01v8 16/0.15, two 8 um fingers | nfet_g5v0d10v5 48/0.5, two 24 um fingers |
+| replica cascode | nfet_01v8 8/0.15 | nfet_g5v0d10v5 32/0.5, two 16 um fingers |
+| casbias stack diode Mc | nfet_01v8 3 x 0.6/0.15, fed by icas | nfet_g5v0d10v5 9 x 0.42/0.5, fed by ishift |
+| where icas enters the stack | the diode's top (vcas) | between Mc and Mt |
+| ishift (erdix_cgm M8) | none | pfet_01v8_lvt 96/2, in triode |
+| interlock copy Mdc | nfet_01v8 0.6/0.15, gate on icas | nfet_g5v0d10v5 0.42/0.5, gate on vcas |
+| Cc | 116 fF (7.05 x 7.85 um) | 163 fF (7.05 x 11.2 um) |
+| vcas decoupling in the core | 5.7 pF at the rows' ends | 10.5 pF in the half-cells and 5.7 pF at the rows' ends |
+| half-cell pitch | 11.2 x 27.8 um | 11.2 x 48.95 um |
+| Cp, 1.9 GHz and 900 MHz boards | 1.5 pF, 3.64 pF | 0.935 pF, 3.118 pF |
+| full-swing drive | D + 14 dB | the larger of D + 14 dB and the rated +8 dBm |
+
+The review's trial (design review, "Review of the reliability plan") settled the cascode at
+48 um a half: 16 and 24 um fail compression at ss_hot, 32 um at tt_hot_lowres (finding E2).
+On this design the thick cascode's gate capacitance called for the half-cells' own vcas MIMs
+(`doc/failures.md`, entry 6.3) and its load on x for the larger Cc (entry 6.5).
+
+### 12.3 Bias headroom at 1.62 V
+
+vcas must sit about 1.15 V, one thick-oxide Vgs, above x_k, so at 1.62 V it lies within
+0.07-0.2 V of vdd. erdix_cgm's M6, whose gate is the PMOS mirror's line and whose Vdsat is
+therefore 0.17-0.35 V, could not feed the stack's top any more (finding E1, `doc/failures.md`,
+entry 6.1). icas now enters the stack's middle and a triode mirror device feeds its diode
+(section 4). The project's rows hold the result at every corner and at ff_hot with 1.62 V
+(run R5): M6 0.80-1.50 V above its Vdsat, x_k 0.056-0.213 V above the CS's Vdsat over the RF
+cycle at the compression drive, and the replica's x within 14.9 mV of a unit's (limit 20 mV).
+The output at the compression drive at the four 1.62 V corners is given below for both bands
+(run R5; the limit is +3 dBm).
+
+| Corner | 1.9 GHz | 0.9 GHz | Least margin |
+|---|---|---|---|
+| ss_cold | +3.54 dBm | +3.53 dBm | 0.53 dB |
+| ss_hot | +3.57 dBm | +3.59 dBm | 0.57 dB |
+| tt_hot_lowres | +3.59 dBm | +3.60 dBm | 0.59 dB |
+| ff_hot at 1.62 V | +3.66 dBm | +3.67 dBm | 0.66 dB |
+
+### 12.4 Rated input
+
+The datasheet rates the available RF input at +8 dBm (section 3.1), 16.5-18.8 dB above the
+compression drive and 2.5-4.8 dB above D + 14 dB at every corner. The compression bench's full swing
+is the larger of the two, so the locked stress row is judged at the rated input: 1.55 V at
+ff_cold, the worst corner (run R5). The mismatched-load bench drives the same +8 dBm. The value
+sits where the thin CS devices keep about 0.3 V of the 1.95 V model range into 3:1 (section
+12.5); the RMS stress grows slowly above it, since the output is saturated.
+
+### 12.5 Mismatched load
+
+The vswr benches (section 7.8) drive the rated input into a 3:1 load at eight phases in both
+bands. The worst peaks over the six corners and both bands (runs R5 and VS1) are given below
+with their limits, the kit's model ranges (thin 1.95 V; thick 5.5 V at the gate and 11 V at
+the drain, less 0.5 V).
+
+| Pair | Worst peak | Where | Limit (project) |
+|---|---|---|---|
+| thin CS gate-drain | 1.66 V | ss_hot, 0.9 GHz | 1.95 V |
+| thin CS gate-source | 1.66 V | ss_hot, 0.9 GHz | 1.95 V |
+| thin CS drain-source | 1.10 V | ff_hot, 0.9 GHz | 1.95 V |
+| thick cascode gate-drain | 3.14 V | ff_cold, 1.9 GHz | 5.0 V |
+| thick cascode gate-source | 1.56 V | ff_hot, 0.9 GHz | 5.0 V |
+| thick cascode drain-source | 3.97 V | ff_cold, 1.9 GHz | 10.5 V |
+
+Into 3:1 the thin-oxide cascode of the review's trial reached 4.02 V drain-source and its
+thick replacement 3.81 V on the schematic; on the extracted array the drain swings to about
+4 V at the worst phase, while the thin CS devices, which see only x's excursion and the gate's
+drive, keep 0.29 V of their range. The output power delivered to the load moves by 2.2-3.6 dB
+over the phases. The specification's RMS stress row keeps its own case, 50 ohm at the rated
+input (1.55 V at ff_cold); into 3:1 it is not judged, since the peak rows bound the devices
+directly.
+
+### 12.6 Before and after
+
+The main figures of the thin-oxide core (run R3, at commit b11a34c) and of the thick-oxide core
+(run R5, at commit 4b707cc, and the runs named in the table) are given below, each the worst
+over the corners unless a corner is named.
+
+| Figure | Limit | Thin-oxide core, 1.9 / 0.9 GHz (R3) | Thick-oxide core, 1.9 / 0.9 GHz (R5) |
+|---|---|---|---|
+| Gain at code 16, worst | >= 10 dB | 12.62 / 12.81 dB (ff_hot) | 13.18 / 13.46 dB (ff_hot) |
+| Output at the compression drive, ss_cold | >= +3 dBm | +3.62 / +3.59 dBm | +3.54 / +3.53 dBm |
+| ... ss_hot | >= +3 dBm | +3.76 / +3.76 dBm | +3.57 / +3.59 dBm |
+| ... tt_hot_lowres | >= +3 dBm | +3.81 / +3.82 dBm | +3.59 / +3.60 dBm |
+| ... ff_hot at 1.62 V | >= +3 dBm | +3.81 / +3.81 dBm | +3.66 / +3.67 dBm |
+| Largest step error, worst corner; over 150 mismatch samples | <= 0.5 dB | 0.120 / 0.117 dB; 0.135 dB | 0.085 / 0.077 dB; 0.118 dB |
+| S11 over the band, worst | <= -8 dB | -10.61 / -14.24 dB | -10.23 / -13.91 dB |
+| Rollett K, least | > 1 | 3.19 / 5.65 | 3.58 / 6.99 |
+| ACLR1 (model), worst | <= -33 dBc | -43.0 / -42.8 dBc | -42.7 / -42.9 dBc |
+| Wake time, worst | <= 1000 ns | 423 ns (ss_hot) | 490 ns (ss_hot) |
+| Off current, tt; worst | <= 1 uA; <= 10 uA | 0.014 uA; 1.91 uA (ff_hot) | 0.024 uA; 1.92 uA (ff_hot) |
+| RMS drain-gate stress, 50 ohm, full swing | <= 1.8 V | 1.62 / 1.62 V at D + 14 dB (ff_cold) | 1.55 / 1.55 V at +8 dBm (ff_cold) |
+| Cascode peak drain-source, 50 ohm, full swing | reported | 3.28 / 3.28 V on nfet_01v8 | 3.37 / 3.36 V on nfet_g5v0d10v5 |
+| Into 3:1: cascode drain-source and drain-gate peaks | 10.5 V, 5.0 V (project) | 3.78 V and 3.24 V, ff_cold, the review's figures | 3.97 / 3.96 V and 3.14 / 3.13 V (ff_cold) |
+| Into 3:1: RMS stress by the compression bench's rule | | 1.84 / 1.835 V, the review's figures | not judged (section 12.5) |
+| Into 3:1: thin CS peak | 1.95 V (project) | not run | 1.64 / 1.66 V (ss_hot, run VS1) |
+
+The thin-oxide core's figures into 3:1 are the design review's (finding V3) and were not rerun
+here.
+
+### 12.7 Cost
+
+The new benches and the larger core raise the sign-off's time. The CPU time of one run of each
+bench at a corner, with eight runs side by side on the 8 cores in run R5, is given below.
+
+| Bench | CPU-s a run | Runs in the sign-off |
+|---|---|---|
+| wake_gain | 339 | 6 |
+| vswr | 329 | 3 |
+| model | 239 | 6 |
+| vswr_900 | 191 | 3 |
+| compression | 113 | 7 |
+| model_900 | 108 | 6 |
+| idle | 74 | 6 |
+| compression_900 | 49 | 7 |
+| powerdown | 45 | 6 |
+| sparam | 23 | 6 |
+| sparam_900 | 16 | 6 |
+| steps | 11 | 156 (30 mismatch samples at each locked corner) |
+| steps_900 | 8 | 6 |
+| rfout_cap | 3 | 6 |
+
+Room was made without easing any row. Every operating point starts with gmin stepping
+(`noopiter`), because the direct Newton attempt fails on this circuit: a steps run takes half
+the time with the same figures. The compression and vswr benches settle for 32 ns instead of
+63 ns (section 7.3 and 7.8). The dummy ring was cut to the rows' end CS devices (section 8.1),
+which took a third off every transient. The mismatch samples of the steps bench skip the code-8
+pin sets, whose row is judged on the nominal run. `make test` runs the model's tests beside the
+sign-off, and the longest benches' rows come first among the project's rows, so that their runs
+start before the short ones (`doc/failures.md`, entry 6.8).
+

@@ -348,3 +348,142 @@ Unless an entry says otherwise, its figures come from
   wake_gain bench gives at most 0.029 dB from final at the wake time and at most 0.028 dB above
   it (commit 1d093dc, same command). The wake time grew from 114-235 ns to 222-422 ns (limit
   1000 ns), and the supply current by 82 uA (0.15 mW at tt).
+
+## 6. Thick-oxide cascode
+
+Unless an entry says otherwise, its figures come from `signoff sim signoff/erdix.toml BENCH
+--corner CORNER --schematic --samples 0`, or from an operating-point deck run the same way
+through a scratch configuration in `build/` (not kept), on the schematic of every block.
+
+### 6.1 icas mirror device in triode with vcas at 1.45-1.55 V
+
+- **Failure.** With the review's trial sizes (cascode nfet_g5v0d10v5 48/0.5 a half, replica
+  cascode 24/0.5, casbias stack device 2.7/0.5 in three fingers, everything else as landed),
+  erdix_cgm's M6 kept 0.12 V of Vds against a Vdsat of 0.28 V at ss_hot, 0.12 V against 0.34 V
+  at tt_hot_lowres, and 0.29 V against 0.35 V even at ff_hot with 1.98 V. icas fell to 78 uA at
+  ss_hot (117 uA at tt). Output power at the compression drive was +3.25 dBm at tt_hot_lowres
+  and +3.34 dBm at ss_cold (limit +3 dBm).
+- **Cause.** M6 shares the PMOS mirror's gate line q, so its Vdsat is M3's, 0.17-0.35 V over the
+  corners, whatever its width or length (a diode-connected LVT PMOS of 800/1 at 150 uA still
+  showed 0.12 V at the hot corners). vcas has to sit 1.1-1.2 V, one thick-oxide Vgs, above x_k,
+  which leaves 0.1-0.15 V between vcas and vdd at 1.62 V.
+- **Attempt 1.** A level shift above the stack: the stack device's gate on vd, its drain on
+  icas, a resistor from vd to icas carrying a current fed into vd from vdd (first a resistor,
+  then a mirror device in triode). The extra current raised vcas by 0.1 V (1.67 V at tt), vdd -
+  vcas fell to 0.03-0.08 V at the hot 1.62 V corners, and M6 still had only 0.11-0.14 V. The
+  shift also scales with vdd - vcas, so at ff_hot with 1.98 V it would have pushed the stack
+  device into triode.
+- **Fix.** icas enters the stack between its two devices (at 0.2-0.5 V), so M6 keeps 0.9-1.7 V
+  and 0.9 V above its Vdsat at every corner. The stack's diode is fed alone by a new mirror
+  device M8 in triode (ishift), whose current falls as vcas nears vdd, so vcas settles within
+  about 10 mV of vdd at the hot 1.62 V corners and never above it. The stack device became
+  three minimum fingers (1.26/0.5) and the triode CS replica two fingers (0.84/0.18), so x_k is
+  0.31 V at ss_cold and 0.44-0.45 V at the hot 1.62 V corners.
+
+### 6.2 Replica's x 16-57 mV below the units'
+
+- **Failure.** With one 24 um finger of the thick cascode in the replica (a unit finger, at the
+  units' current density), the replica's x sat 16 mV (ss_cold) to 57 mV (ff_hot) below unit 0's
+  (project row replica_x: within 20 mV).
+- **Cause.** The replica's cascode has vbias on its drain, so its Vds is only vbias - x, 0.3-0.5
+  V, against 1.1-1.3 V for the units' cascodes. At ff_hot it sits near its Vdsat, and at L = 0.5
+  um its threshold moves with Vds.
+- **Attempt 1.** Two 24 um fingers (half the density): +18 to +66 mV. 36 um: 0 to +31 mV.
+- **Attempt 2.** With vcas from a casbias stack fed by twice M3 in triode, x_k rose to 0.73 V at
+  ff_hot and the replica's cascode left saturation: -46 mV at ff_hot with 32 um.
+- **Fix.** 32 um in two 16 um fingers (3/4 of the units' density) and the triode feed at 2/3 of
+  M3: within 17 mV at every corner and at ff_hot with 1.62 V.
+
+### 6.3 Half a decibel of gain lost to vcas
+
+- **Failure.** With the trial's vcas decoupling (5.7 pF in the core, 1 pF in erdix_casbias), the
+  gain at tt was 14.09 dB; an ideal source in place of erdix_casbias at the same vcas gave
+  14.75 dB, and +3.57 dBm against +3.25 dBm at the compression drive at tt_hot_lowres.
+- **Cause.** The thick cascodes' gate capacitance, about 1.9 pF in all, forms a divider with the
+  vcas decoupling, so vcas moves with x by about a quarter of x's swing, and each cascode's
+  effective Vgs and current transfer fall.
+- **Fix.** A 0.33 pF MIM (8 x 20 um) in every half-cell, from vcas to vss beside its cascode,
+  10.5 pF in all: gain +0.27 to +0.5 dB and output at the compression drive +0.06 to +0.14 dB
+  at the 1.62 V corners.
+
+### 6.4 Tone gain 0.29 dB from final at the wake time
+
+- **Failure.** With the stack of entry 6.1 (Mc 1.26/0.5 in three fingers, ishift from M8 at
+  2/3 of M3), the wake_gain bench on the extracted array gave 0.287 dB at ss_hot and 0.277 dB at
+  tt_hot_lowres between the tone gain at the wake time and the final gain (project row: at most
+  0.2 dB); 0.126 dB at tt.
+- **Cause.** At release the stack pulls vcas down from vdd before the bias loop delivers icas,
+  so with too little current in Mt it pulls vcas 0.15-0.2 V below its level (1.37 V against
+  1.58 V at ss_hot, from an operating-point trace of the powerdown bench in a scratch deck).
+  Only ishift brings it back, and at the hot 1.62 V corners ishift is a few microamps, so vcas
+  and x_k were still 10-20 mV low when the core current had settled.
+- **Fix.** M8 at twice M3 and Mc at nine fingers, three times both, so the pull-up is three
+  times as strong at the same current density: 0.038 dB at ss_hot and 0.007 dB at
+  tt_hot_lowres. Mt grew to three fingers (1.26/0.18) to keep x_k at ff_hot low enough for the
+  replica (entry 6.2). The worst is now 0.124 dB at ss_cold, and the wake time 254-487 ns.
+
+### 6.5 Array transconductance 83.0 mS at ff_hot
+
+- **Failure.** The first drawing of the thick-cascode half-cell passed DRC and LVS, but
+  `signoff run signoff/erdix_array.toml` failed its row array_gm (at least 85 mS): 88.00 mS at
+  tt, 84.49 mS at ss_cold and 83.01 mS at ff_hot. The schematic gave 85.99 mS at ff_hot.
+- **Cause.** The thick cascode's larger source capacitance at x and the larger gate capacitance
+  lower the current transfer, and the drawn wiring takes about 3 % as on the thin-cascode core
+  (g to vss 4.1 fF a half, x about 1 mS of the loss). The schematic had kept Cc at 116 fF.
+- **Fix.** Cc grew to 7.05 x 11.2 um (163 fF, k about 0.87) and the half-cell's pitch by
+  3.35 um: 92.43 / 88.23 / 87.72 mS at tt / ss_cold / ff_hot on the drawing.
+
+### 6.6 vss return of the CS sources 0.37 dB on an RC extraction
+
+- **Failure.** The first thick-cascode drawing (commit ef8aaa4), whose CS sources already
+  carried one extra contact column on the left and three on the right, lost 0.366 dB of gain in
+  the vss return by `make rc`, against the 0.15 dB that the redrawn half-cell was to reach
+  (0.447 dB on the thin-cascode core). A hand estimate had given 0.14 dB.
+- **Cause.** 93 % of the return lies in each CS finger's own source: 185 ohm a diffusion
+  contact in Magic's technology file, 17 to a 6 um column, and 3.3 ohm of diffusion from the
+  gate edge to the first column. The extra columns stood 0.17 um apart, and Magic merged them
+  into one contact. The device bodies hang about 30 ohm from the pin on the switch strip's tap.
+- **Attempt 2.** The extra columns at 0.175 um, so that Magic counts each, two on the left
+  (Riso's implant, rule rpm.3, stops a third) and five on the right, under metal1 sheets and
+  via1 arrays, and the replica's source widened too: 0.269 dB.
+- **Attempt 3.** A p+ tap butted against each CS's right source, joined to the tap strip:
+  0.260 dB. A wide tap band along the switch strip made the bodies worse (41-64 ohm), and
+  staggered or closer columns gained nothing, since each column keeps 17 cuts and the pitch is
+  already the least that keeps the columns apart.
+- **Open.** The row stays in `signoff/pending` at 0.260 dB (run RC1). The floor of this CS
+  geometry in Magic's model is about 0.25 dB (`doc/design.md`, section 8.6); a lower figure
+  needs a wider CS.
+
+### 6.7 Mismatched-load bench settled at T/16 cost as much as at T/64
+
+- **Failure.** The plan settled each phase of the vswr bench at a T/16 step and kept T/64 for
+  the measuring window. One phase at tt on the schematic (one-off runs of the bench with a
+  scratch configuration) took 25-27 CPU-s with 8842 raw points, against 26-31 CPU-s and 9225
+  points at T/64 throughout, and read the cascode's peak drain-source voltage at 3.151 V
+  against 3.134 V (3.135 V at T/256).
+- **Cause.** ngspice has one maximum step for a whole transient, so the window's T/64 came
+  from a source's PWL corners every T/64. After every corner ngspice cuts the next step to a
+  tenth and drops to first order, so the window held about 4.5 points a T/64 and the settling
+  gained little.
+- **Fix.** T/64 throughout, and the settling and the window shortened instead: 32 ns and 12
+  periods against 63 ns and 24 periods moved the peaks by at most 1.1 mV and the power spread
+  by 0.007 dB at ff_cold on the extracted array, at half the time. The same 32 ns settling
+  moved the compression bench's output by at most 0.004 dB and its stress by 1.6 mV at
+  ss_cold and ff_cold in both bands.
+
+### 6.8 CI took 32 min 50 s
+
+- **Failure.** Run R4, `make test` as CI runs it at commit f1a9251 on this 8-core machine
+  with nothing beside it, took 1970 s of wall time and 190 CPU-minutes (the specification aims
+  at 30 minutes): pytest 86 s, the spec check 1428 s, the faults check 449 s.
+- **Cause.** The new vswr benches add 26 CPU-minutes at the three stress corners. Every
+  transient also paid for the 38 CS-sized dummies of the thin-cascode core's ring (76 devices
+  of 287); with them a compression run at tt took 96 CPU-s, without them 61 CPU-s. And the
+  sign-off starts each bench's runs in the order of the first row that names it, so the long
+  wake-gain and vswr runs started last and the spec check ended with cores idle for about
+  three minutes.
+- **Fix.** The dummies cut to the eight beside the rows' end CS devices (`doc/design.md`,
+  section 8.1), pytest run beside the sign-off, and the wake-gain and vswr rows placed first
+  among the project's rows. Run R5 at commit 4b707cc, with the first two, took 1732 s and
+  176 CPU-minutes (spec check 1344 s, faults 385 s); the third change and the mismatch samples'
+  skipping of the code-8 pin sets came after it, and CI's own time is given in the closing note.
