@@ -15,12 +15,12 @@ XMc     ishift ishift icas vss   sky130_fd_pr__nfet_g5v0d10v5 w=3.78 l=0.5 nf=9
 XMt     icas  ishift nf    vss   sky130_fd_pr__nfet_01v8      w=1.26 l=0.18 nf=3
 + ad=0.24 as=0.24 pd=2.84 ps=2.84
 * stack cut in power-down
-* 12/0.15: about 4 mV at icas, a small part of x_k's margin
+* 12/0.15: a few mV at icas and ishift, a small part of x_k's margin
 XMf     nf    pdb   vss   vss   sky130_fd_pr__nfet_01v8      w=12 l=0.15 nf=3
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * Output filter
-* about 1.15 kohm: 20 MHz low-pass with the vcas decoupling, on the stack and mirror noise
+* about 1.15 kohm: 8 MHz low-pass with the 17.3 pF on vcas, on the stack and mirror noise
 XRf     ishift vcas vss         sky130_fd_pr__res_high_po    w=2 l=6
 * about 1 pF; the rest of the vcas decoupling sits in the drawn core
 XCd     vcas  vss               sky130_fd_pr__cap_mim_m3_1   w=22 l=22

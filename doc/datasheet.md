@@ -86,9 +86,9 @@ the stress rows hold at every drive that the datasheet allows.
 | Parameter | Min | Max | Unit | Reason |
 |---|---|---|---|---|
 | Supply vdd to vss | 0 | 1.98 | V | the select switches, enable inverters, pd gates and bias mirrors hold the whole supply across thin oxide, so no rating lies above the operating range; below 0 V the n-wells and the substrate conduct |
-| Available RF input at rfin, 50 ohm source, any code | | +8 | dBm | at +8 dBm, code 16, into 50 ohm and into a 3:1 load at any phase, the thin CS devices stay within 1.66 V peak (their model range is 1.95 V), the thick cascodes within 3.14 V gate-drain and 3.97 V drain-source (ranges 5.5 V and 11 V), and the cascode's RMS drain-gate stress is at most 1.55 V (limit 1.8 V), runs R5 and VS1 |
+| Available RF input at rfin, 50 ohm source | | +8 | dBm | at +8 dBm, code 16, into 50 ohm and into a 3:1 load at any phase, the thin CS devices stay within 1.66 V peak (their model range is 1.95 V), the thick cascodes within 3.14 V gate-drain and 3.97 V drain-source (ranges 5.5 V and 11 V), and the cascode's RMS drain-gate stress is at most 1.55 V (limit 1.8 V), runs R5 and VS1 |
 | Load VSWR at the rated input | | 3:1 | | any phase, both bands (section 4.7) |
-| rfin, DC | 0 | 0 | V | the termination holds rfin at 0 V through 47 ohm, so rfin is fed by AC coupling; the CS gates see it through Cc, a MIM rated to 5 V |
+| rfin, DC | | 0 | V | the termination holds rfin at 0 V through 47 ohm, so rfin is fed through a coupling capacitor; the CS gates see it through Cc, a MIM rated to 5 V |
 | rfout, instantaneous | 0 | 6.4 | V | only the thick cascodes' drains reach rfout; their gate-drain rule of 5.0 V above vcas (1.41 V at least) gives 6.4 V; into 3:1 at the rated input rfout reaches about 4.0 V |
 | rfout, DC | | vdd | V | fed from vdd through the board's choke |
 | en0 .. en15, pd | 0 | vdd | V | inputs of thin-oxide CMOS gates |
@@ -565,7 +565,7 @@ behind an RF switch whose off state isolates it from the shared line. Every figu
 4 to 6 is for one die alone, connected in this way.
 
 A band change raises pd of the die in use and lowers pd of the other. The outgoing die's output
-falls by at least 46.9 dB within 100-150 ns (section 5.2), and the incoming die needs 1 us from
+falls by at least 54.5 dB within 100-150 ns (section 5.2), and the incoming die needs 1 us from
 pd falling before the first symbol (section 5.1). The gain code is static and is set before pd
 falls.
 
@@ -620,6 +620,9 @@ The items below are estimates or lie outside what was simulated.
   hot-carrier and oxide lifetime under the transmitter's duty cycle is not assessed.
 - The mismatched load is judged at 3:1 at eight phases at the band's centre, with an ideal line;
   a PA input whose reflection is larger, or that varies within a symbol, is not simulated.
+- The rated input is verified at code 16. At lower codes the off segments' gates, held at 0 V
+  DC by their weak pull-downs, carry the drive through Cc; that case was not simulated at the
+  rated input.
 - The board network is lumped, with Q = 20 inductors and no package or bond wire.
 - Mismatch is run on the step rows only (30 samples at each locked corner), at 1.9 GHz only.
 - The off state, wake-up, supply power and start-up are simulated on the 1.9 GHz board only;

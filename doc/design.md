@@ -281,9 +281,10 @@ every frequency, which gives Q = 20 at 1.9 GHz with the DC drop included. The va
 Rd = 100 ohm, real, at rfout at 1.9 GHz, computed with the losses. The total shunt capacitance
 at rfout is then 1.961 pF, of which the IP's own capacitance at rfout is a part, and Cp is the
 rest. The rfout_cap bench (section 7.9) measures the IP's part on the extracted array: 1.026 pF
-at tt, 0.99-1.07 pF over the corners, with the thick-oxide cascodes' drains (0.50 pF on the
-thin-cascode core, at 0.9 GHz). Cp is therefore 0.935 pF (1.5 pF before). The output network's efficiency
-is 0.883.
+at tt when Cp was chosen, with the thick-oxide cascodes' drains (0.50 pF on the thin-cascode
+core, at 0.9 GHz), and 1.024 pF at tt, 0.99-1.06 pF over the corners, in run R5 after the dummy
+ring was cut. Cp is therefore 0.935 pF (1.5 pF before). The output network's efficiency is
+0.883.
 
 The fixture's elements are listed below.
 
@@ -1042,10 +1043,11 @@ each inductor again has a series R = 2 pi f L / 20 at every frequency, now with 
 
 The capacitance at rfout is measured by the rfout_cap bench (section 7.9): the IP alone at code
 16, its input on 50 ohm, rfout fed from vdd through 1 H and driven by an AC current. At 0.9 GHz
-the extracted array with the thick-oxide cascode shows 1.023 pF at tt (0.99-1.07 pF over the six
-corners), in parallel with 0.54-1.27 mS of output conductance (0.75 mS at tt). The values below
-then give Rd = 100.0 ohm, real, at rfout at 0.9 GHz with the inductor losses and the IP's
-1.023 pF counted: the network needs 4.141 pF in all at rfout. With the thin-oxide cascode the
+the extracted array with the thick-oxide cascode showed 1.023 pF at tt when Cp was chosen, and
+shows 1.021 pF at tt (0.99-1.06 pF over the six corners) in run R5, in parallel with
+0.55-1.28 mS of output conductance (0.76 mS at tt). The values below give Rd = 100.0 ohm, real,
+at rfout at 0.9 GHz with the inductor losses and the IP's 1.023 pF counted: the network needs
+4.141 pF in all at rfout. With the thin-oxide cascode the
 array showed 0.50 pF (a one-off deck of the same kind) and Cp was 3.64 pF.
 
 | Element | Value | Reason |
