@@ -402,7 +402,8 @@ crossings before the fourth review's.
        Vdsat, and x_k above the CS's Vdsat over the RF cycle at the compression drive.
      - Compression benches (R5): M6 0.80-1.50 V above its Vdsat; x_k at least 0.056 V above
        the CS's Vdsat (tt_hot_lowres); output at the compression drive +3.53 dBm or more at
-       the four 1.62 V corners in both bands.
+       the four 1.62 V corners in both bands. Crossings (X9): M6 at least 0.72 V and x_k at
+       least 0.052 V at all 18 crossings.
    * - E2. Compression at the 1.62 V corners rests on the cascode's width: 16 and 24 um a half
        fail, 32 um fails at tt_hot_lowres.
      - Serious
@@ -418,7 +419,8 @@ crossings before the fourth review's.
        16 um fingers), because its drain is vbias and it has only 0.3-0.5 V of Vds; one unit
        finger put its x 16-57 mV below the units' (``doc/failures.md``, entry 6.2). A project
        row holds the replica's x within 20 mV of a unit's at every corner.
-     - Compression benches (R5): at most 14.9 mV (tt_hot_lowres).
+     - Compression benches (R5): at most 14.9 mV (tt_hot_lowres); crossings (X9): at most
+       15.0 mV (ss_hot_lowres).
    * - E4. A thin-oxide limit of 1.95 V fails by DC at 1.98 V: every select switch, inverter
        and pd gate holds the supply across its oxide.
      - Minor

@@ -629,7 +629,8 @@ The items below are estimates or lie outside what was simulated.
   the 900 MHz board differs in its choke, whose DC drop is the same 57 mV.
 - The crossings of the ranges beyond the six corners (run X9) are run outside the sign-off and
   hold no model figure, no wake-gain figure, no mismatched-load figure and no compression
-  figure at 0.9 GHz.
+  figure at 0.9 GHz. Every row that they judge is met; at the crossings the gain falls to
+  12.54 dB (ff_hot_1v62) and the wake time rises to 557 ns (ss_hot_lowres).
 - The wake-up is simulated from a settled off state and after a 10 ns VDD ramp. A pd edge
   slower than 1 ns, and pd toggled faster than every 50 ns, are not simulated.
 - There is no ESD protection and no pad ring.
